@@ -20,7 +20,7 @@ $(VENV)/.done: pyproject.toml
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
-$(BUILD)/sizing.json: $(SPEC) signoff/channel.limits.toml $(SOURCES) | $(VENV)/.done
+$(BUILD)/sizing.json: $(SPEC) signoff/channel.limits.toml $(SOURCES) $(GMID) | $(VENV)/.done
 	$(ARUSLOPE) sizing
 
 $(BUILD)/netlist/aru_pump.spice: $(BUILD)/sizing.json $(SOURCES)

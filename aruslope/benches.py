@@ -1,15 +1,69 @@
 """Bench decks rendered from the sizing."""
 
+import dataclasses
+import math
 from pathlib import Path
 
 from . import netlist
 
+# The switch edges and the non-overlap of the pump and recharge phases are those of the channel's own
+# drivers, so they stay fixed when the clock changes. Every other time of the packet deck is a fraction
+# of the clock period.
 EDGE = 0.5e-9
 GAP = 2.5e-9
-LEAD = 20e-9
-GUARD = 5e-9
-SETTLE = 40e-9
 SLOTS = 6
+LEAD = 0.2
+GUARD = 0.05
+WINDOW = 0.4
+TRIM_MARGIN = 0.1
+TRIM_EDGE = 0.01
+
+
+class BenchError(ValueError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class PacketTiming:
+    """Times of one slot of the packet deck, from the slot start where recharge opens.
+
+    The pump closes one gap after the slot start and opens one period after it. The charge window ends
+    window_end after the slot start, and the trim code of the next slot changes at trim_change.
+    """
+
+    period: float
+    settle: float
+    window_end: float
+    trim_change: float
+
+    @property
+    def pump_closed(self):
+        return self.period - GAP - EDGE
+
+    @property
+    def highest_clock(self):
+        return (1 - TRIM_MARGIN - TRIM_EDGE) / (GAP + EDGE + self.settle)
+
+
+def packet_timing(frequency, settle):
+    """Slot times at a clock, or a refusal where the pump cannot settle inside them.
+
+    The window holds the recharge edge after the pump opens and its settling, and it closes at least a
+    tenth of a period before the next trim change, which must finish before the next slot starts.
+    """
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise BenchError(f"field clock.frequency must be a positive number, not {frequency!r}")
+    if not (math.isfinite(settle) and settle > 0):
+        raise BenchError(f"the settle time of the pump must be a positive number, not {settle!r}")
+    period = 1 / frequency
+    after_pump = max(WINDOW * period, GAP + EDGE + settle)
+    timing = PacketTiming(period, settle, period + after_pump, period + after_pump + TRIM_MARGIN * period)
+    if timing.pump_closed < settle or timing.trim_change + TRIM_EDGE * period > 2 * period:
+        raise BenchError(
+            f"field clock.frequency = {frequency / 1e6:g} MHz is too fast for the pump, which needs {settle * 1e9:.1f} ns "
+            f"to settle after each switch edge besides the {GAP * 1e9:g} ns non-overlap; at this packet the highest "
+            f"clock that the packet bench can time is {timing.highest_clock / 1e6:.2f} MHz")
+    return timing
 
 
 def nanoseconds(value):
@@ -18,15 +72,20 @@ def nanoseconds(value):
 
 def packet_context(sizing, cell_include="../netlist/aru_pump.spice", vdd=3.3):
     packet = sizing["packet"]
-    period = 1 / sizing["clock_frequency"]
+    if "settle" not in packet:
+        raise BenchError("the sizing gives no settle time of the pump; run the sizing again")
+    timing = packet_timing(sizing["clock_frequency"], packet["settle"]["time"])
+    period = timing.period
     slot = 2 * period
     # Every code is held for two pumps and only the second is measured. The first pump from the operating
     # point, or after a trim change, is not a steady-state packet, because the node between a bit's select
     # and drive switches floats in the recharge cycle and starts where leakage or the old code left it.
     hold = 2 * slot
-    first = LEAD + slot
-    starts = [first + index * hold - GUARD for index in range(SLOTS)]
-    ends = [first + index * hold + period + SETTLE for index in range(SLOTS)]
+    lead = LEAD * period
+    first = lead + slot
+    measured = [first + index * hold for index in range(SLOTS)]
+    changes = [start - hold + timing.trim_change for start in measured]
+    ends = [start + timing.window_end for start in measured]
     return {
         "cell_include": cell_include,
         "vdd": vdd,
@@ -36,18 +95,18 @@ def packet_context(sizing, cell_include="../netlist/aru_pump.spice", vdd=3.3):
         "references": packet["references"],
         "target": f"{packet['target']:.6e}",
         "gap_ns": f"{GAP * 1e9:g}",
-        "lead": nanoseconds(LEAD),
+        "lead": nanoseconds(lead),
         "edge": nanoseconds(EDGE),
         "slot_length": nanoseconds(slot),
         "recharge_off": nanoseconds(period + GAP - EDGE),
-        "pump_delay": nanoseconds(LEAD + GAP),
+        "pump_delay": nanoseconds(lead + GAP),
         "pump_on": nanoseconds(period - GAP - EDGE),
-        "switch_times": [nanoseconds(first + index * hold - slot - period / 2) for index in range(SLOTS)],
-        "switch_ends": [nanoseconds(first + index * hold - slot - period / 2 + 1e-9) for index in range(SLOTS)],
-        "windows": [(nanoseconds(start), nanoseconds(end)) for start, end in zip(starts, ends)],
-        "stops": [""] + [nanoseconds(end + 1e-9) for end in ends],
-        "step": "0.1n",
-        "max_step": "1n",
+        "switch_times": [nanoseconds(change) for change in changes],
+        "switch_ends": [nanoseconds(change + TRIM_EDGE * period) for change in changes],
+        "windows": [(nanoseconds(start - GUARD * period), nanoseconds(end)) for start, end in zip(measured, ends)],
+        "stops": [""] + [nanoseconds(end + TRIM_EDGE * period) for end in ends],
+        "step": nanoseconds(period / 1000),
+        "max_step": nanoseconds(period / 100),
     }
 
 

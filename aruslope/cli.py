@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import gmid, kit, netlist, sizing, spec
+from . import benches, gmid, kit, netlist, sizing, spec
 
 
 def main(argv=None):
@@ -12,7 +12,7 @@ def main(argv=None):
     parser.add_argument("--limits", default=str(kit.LIMITS))
     parser.add_argument("--build", default="build")
     steps = parser.add_subparsers(dest="step", required=True)
-    steps.add_parser("sizing", help="size the packet and trim, with predictions at every corner")
+    steps.add_parser("sizing", help="size the packet and trim, with predictions at every corner (needs the gm/ID tables)")
     steps.add_parser("netlist", help="render the cell netlists from the sizing")
     steps.add_parser("benches", help="render the bench decks from the sizing")
     steps.add_parser("layout", help="draw the cell layouts from the netlists and the sizing")
@@ -29,11 +29,10 @@ def main(argv=None):
 
     try:
         if args.step == "sizing":
-            sizing.run(args.spec, args.limits, f"{args.build}/sizing.json")
+            sizing.run(args.spec, args.limits, f"{args.build}/sizing.json", f"{args.build}/gmid")
         elif args.step == "netlist":
             netlist.render_pump(sizing.load(f"{args.build}/sizing.json"), f"{args.build}/netlist/aru_pump.spice")
         elif args.step == "benches":
-            from . import benches
             benches.render_all(sizing.load(f"{args.build}/sizing.json"), f"{args.build}/benches")
         elif args.step == "layout":
             from .layout import pump
@@ -49,7 +48,7 @@ def main(argv=None):
             corners = args.corner or ["tt", "ss_hot"]
             print("\n".join(gmid.best_report(f"{args.build}/gmid", args.device, args.current, args.vds, corners,
                                              args.width_max, limits=args.limits)))
-    except (spec.SpecError, sizing.SizingError, kit.KitError) as error:
+    except (spec.SpecError, sizing.SizingError, kit.KitError, benches.BenchError) as error:
         print(f"aruslope {args.step}: {error}", file=sys.stderr)
         return 2
     except gmid.TableError as error:

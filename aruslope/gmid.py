@@ -58,7 +58,8 @@ class Sweep:
 
 VGS = Sweep(0.0, 3.6, 0.02)
 VDS = Sweep(0.05, 3.55, 0.1)
-VSB = (0.0, 0.25, 0.5, 0.75, 1.0)
+# The switches of the pump see a source-bulk voltage of up to about 2.5 V.
+VSB = (0.0, 0.25, 0.5, 0.75, 1.0, 1.5, 2.0, 2.5, 3.0)
 
 
 def device(name):
@@ -343,6 +344,22 @@ class Table:
             result[quantity] /= self.width
         result["gm_id"] = result["gm"] / result["ids"]
         return result
+
+    def at_bias(self, length, vgs, vds, vsb):
+        """Every quantity at one bias, for a length on the table's grid, per metre of width where it scales."""
+        index = int(np.argmin(np.abs(self.lengths - length)))
+        if abs(self.lengths[index] - length) > 1e-9 * length:
+            raise TableError(f"length {length:g} is not one of the table's lengths")
+        curves = self.curves(index, vds, vsb)
+        lower, upper, weight = _bracket(self.vgs, vgs, "VGS")
+        values = {quantity: float(_blend(curve[lower], curve[upper], weight)) for quantity, curve in curves.items()}
+        for quantity in ("ids", "gm", "gds", "gmb", "cgg", "cgd", "cgs"):
+            values[quantity] /= self.width
+        return values
+
+    def conductance(self, length, width, vgs, vsb):
+        """Channel conductance of a switch that is on, ids / vds at the table's smallest VDS, in S."""
+        return self.at_bias(length, vgs, self.vds[0], vsb)["ids"] / self.vds[0] * width
 
     def peak_gm_id(self, length_index, vds, vsb=0.0):
         """Largest gm/ID over VGS at one of the table's lengths, and the current density where it lies."""

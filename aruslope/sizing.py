@@ -5,7 +5,9 @@ import json
 import math
 from pathlib import Path
 
-from . import kit, spec as specification
+import numpy as np
+
+from . import benches, gmid, kit, spec as specification
 
 GRID = 10e-9
 MIM_MIN_SIDE = 1.14e-6
@@ -14,6 +16,11 @@ MIM_MIN_SIDE = 1.14e-6
 # 1.1 V, from an operating point of a 10u/10u device at tt (Vgs = 2.2 V). Used only for the switch charge.
 HV_NMOS_COX = 4.27e-3
 HV_NMOS_VTH = 0.855
+
+# The pump and recharge phases must each bring the packet within this fraction of its final value.
+SETTLE_ACCURACY = 1e-4
+# least gate overdrive of the NMOS switches that drive a set trim plate to VTRIMHI
+TRIM_OVERDRIVE_MIN = 0.1
 
 
 class SizingError(ValueError):
@@ -156,7 +163,8 @@ def size_packet(spec, corners, choices=Choices(), edge=None):
             choices = trial
             break
     if best is None:
-        raise SizingError(f"no even pump unit count leaves the trim margin with a fine enough step at a pump swing "
+        raise SizingError(f"fields signal.current_max and clock.frequency ask for a {target * 1e15:.4g} fC packet, for which "
+                          f"no even pump unit count leaves the trim margin with a fine enough step at a pump swing "
                           f"from {choices.swing:g} V down to {choices.swing_min:g} V")
     pump_units, trim_swing, low, high = best
 
@@ -219,6 +227,105 @@ def size_packet(spec, corners, choices=Choices(), edge=None):
     }
 
 
+def _slowest_mode(plate_b, branches):
+    """Longest time constant of plate B on its switch, with capacitors to A plates that have switches of their own.
+
+    plate_b is the conductance from plate B to its source, and branches holds (capacitance, conductance)
+    of every A plate. The time constants are the eigenvalues of G^-1 C for the node voltages.
+    """
+    count = 1 + len(branches)
+    capacitance = np.zeros((count, count))
+    conductance = np.diag([plate_b] + [branch[1] for branch in branches])
+    for index, (value, _) in enumerate(branches, start=1):
+        capacitance[0, 0] += value
+        capacitance[index, index] += value
+        capacitance[0, index] -= value
+        capacitance[index, 0] -= value
+    return float(np.max(np.linalg.eigvals(np.linalg.solve(conductance, capacitance)).real))
+
+
+def time_constants(packet, corner, tables, codes=None):
+    """Longest time constants of the pump and recharge phases at one corner, over the trim codes given.
+
+    Every switch is taken at its settled bias: the gate at the corner's supply (or at ground for a
+    PMOS), the source at the reference that it connects, and the bulk at VSS or AVDD. tables maps each
+    hv device to its gm/ID table at the corner. By default every code is taken.
+    """
+    switches, references = packet["switches"], packet["references"]
+
+    def on(device, level, kind="sg13_hv_nmos"):
+        if kind == "sg13_hv_nmos":
+            return tables[kind].conductance(device["l"], device["w"], corner.vdd - level, level)
+        return tables[kind].conductance(device["l"], device["w"], level, corner.vdd - level)
+
+    nmos, pmos = switches["nmos"], switches["pmos"]
+    high, low, trim_high = references["VPUMPHI"], references["VPUMPLO"], references["VTRIMHI"]
+    unit = packet["corners"][corner.name]["unit_capacitance"]
+    pump_cap = packet["pump_units"] * unit
+    trim_caps = [weight * unit for weight in packet["trim_units"]]
+
+    # plate B sees VINTREF through either of its two equal switches
+    plate_b = on(switches["plate_b"], references["VINTREF"])
+    pump_high = on(nmos, high) + on(pmos, high, "sg13_hv_pmos")
+    pump_low = on(nmos, low) + on(pmos, low, "sg13_hv_pmos")
+    # A set bit drives its plate through the select and drive switches in series. The recharge switch
+    # and a clear bit's clear switch both go to VPUMPLO.
+    set_high = on(nmos, trim_high) / 2
+    to_low = on(nmos, low)
+
+    pump, recharge = 0.0, 0.0
+    for code in range(2**packet["trim_bits"]) if codes is None else codes:
+        bits = [code >> bit & 1 for bit in range(packet["trim_bits"])]
+        pump = max(pump, _slowest_mode(plate_b, [(pump_cap, pump_high)]
+                                       + [(cap, set_high if bit else to_low) for bit, cap in zip(bits, trim_caps)]))
+        recharge = max(recharge, _slowest_mode(plate_b, [(pump_cap, pump_low)]
+                                               + [(cap, to_low if bit else 2 * to_low) for bit, cap in zip(bits, trim_caps)]))
+    return pump, recharge
+
+
+def trim_overdrive(packet, corner, table):
+    """Gate overdrive of the trim drive switches at VTRIMHI, or minus infinity where the bias is off the table."""
+    level = packet["references"]["VTRIMHI"]
+    device = packet["switches"]["nmos"]
+    try:
+        return corner.vdd - level - table.at_bias(device["l"], corner.vdd - level, table.vds[0], level)["vth"]
+    except gmid.TableError:
+        return -math.inf
+
+
+def settling(packet, corners, folder):
+    """Slowest time constants of the pump and recharge phases per corner.
+
+    The settle time is the number of the slowest time constants that brings the packet within
+    SETTLE_ACCURACY of its final value. A packet whose trim swing leaves the trim drive switches less
+    than TRIM_OVERDRIVE_MIN at some corner is refused.
+    """
+    try:
+        tables = {corner.name: {name: gmid.load(corner.name, name, folder) for name in gmid.DEVICES} for corner in corners}
+    except gmid.TableError as error:
+        raise SizingError(f"settling: {error}") from None
+
+    overdrives = {corner.name: trim_overdrive(packet, corner, tables[corner.name]["sg13_hv_nmos"]) for corner in corners}
+    worst = min(overdrives, key=lambda name: (overdrives[name], name))
+    if overdrives[worst] < TRIM_OVERDRIVE_MIN:
+        overdrive = overdrives[worst]
+        raise SizingError(
+            f"fields signal.current_max and clock.frequency ask for a {packet['target'] * 1e15:.4g} fC packet, whose trim "
+            f"swing puts VTRIMHI at {packet['references']['VTRIMHI']:g} V, where the NMOS trim switches have "
+            + (f"{overdrive:.3f} V of overdrive" if math.isfinite(overdrive) else "no overdrive")
+            + f" at {worst} (at least {TRIM_OVERDRIVE_MIN:g} V is needed)")
+
+    results = {}
+    for corner in corners:
+        try:
+            pump, recharge = time_constants(packet, corner, tables[corner.name])
+        except gmid.TableError as error:
+            raise SizingError(f"settling at {corner.name}: {error}") from None
+        results[corner.name] = {"pump_tau": pump, "recharge_tau": recharge, "trim_overdrive": overdrives[corner.name]}
+    slowest = max(max(values["pump_tau"], values["recharge_tau"]) for values in results.values())
+    return {"accuracy": SETTLE_ACCURACY, "time": math.log(1 / SETTLE_ACCURACY) * slowest, "corners": results}
+
+
 def _typical(corners):
     for corner in corners:
         if corner.process == "tt" and corner.cap == "typ":
@@ -226,14 +333,20 @@ def _typical(corners):
     raise SizingError("the corners hold no typical one")
 
 
-def run(spec_path, limits_path, output):
+def run(spec_path, limits_path, output, tables="build/gmid"):
     spec = specification.load(spec_path)
     corners = kit.corners(limits_path)
+    try:
+        packet = size_packet(spec, corners)
+        packet["settle"] = settling(packet, corners, tables)
+        benches.packet_timing(spec.clock_frequency, packet["settle"]["time"])
+    except (SizingError, benches.BenchError) as error:
+        raise SizingError(f"{spec.source}: {error}") from None
     result = {
         "generator": "aruslope.sizing",
         "specification": str(spec_path),
         "clock_frequency": spec.clock_frequency,
-        "packet": size_packet(spec, corners),
+        "packet": packet,
     }
     output = Path(output)
     output.parent.mkdir(parents=True, exist_ok=True)

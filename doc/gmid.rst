@@ -28,7 +28,12 @@ binary raw file. It runs with one ngspice thread.
    * - ``|VDS|``
      - 0.05 to 3.55 V in 100 mV steps
    * - ``|VSB|``
-     - 0, 0.25, 0.5, 0.75 and 1 V
+     - 0, 0.25, 0.5, 0.75, 1, 1.5, 2, 2.5 and 3 V
+
+The steps in VSB widen above 1 V, where only the switches of the pump use the table: their sources
+sit at the references, and the PMOS of the plate-A transmission gate to ``VPUMPLO`` sees up to 2.5 V
+from its n-well at ``AVDD``. ``Table.conductance`` gives the on-conductance of such a switch as ``ids /
+vds`` at the smallest VDS, 50 mV, for a length on the grid.
 
 From the operating point of every instance the run saves ``ids``, ``gm``, ``gds``, ``gmb``, ``cgg``,
 ``cgd``, ``cgs``, ``vth`` and ``vdss``. The capacitances keep the sign that the PSP model gives them.

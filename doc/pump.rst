@@ -131,8 +131,9 @@ tolerance of 0.01 aC, so that the same pump repeats within 0.002 fC (finding P9)
 3. one transient with the searched code and its two neighbours, of which the one nearest to the
    target is chosen.
 
-``aruslope.packet`` replays every decision of the search from the printed charges, refuses a run in
-which the deck and the replay disagree, and prints the figures.
+Every run sets the code of all six slots, also of those it does not measure, so that no run sees a
+code that an earlier run left behind. ``aruslope.packet`` replays every decision of the search from
+the printed charges, refuses a run in which the deck and the replay disagree, and prints the figures.
 
 .. list-table::
    :header-rows: 1
@@ -147,6 +148,113 @@ which the deck and the replay disagree, and prints the figures.
      - worst bit step against its prediction
    * - ``trim_code``
      - the chosen code
+
+Bench timing
+~~~~~~~~~~~~
+
+A slot of the deck is one pump cycle and one recharge cycle of the channel, two clock periods ``T``
+long, and each code takes two slots. The switch edges and the non-overlap of the two phases come from
+the channel's drivers, not from the clock, so they stay fixed. Every other time is a fraction of the
+period, and at 10 MHz the deck is the one that the results below were signed off with.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time
+     - Value
+     - At 10 MHz
+   * - switch edge
+     - 0.5 ns
+     - 0.5 ns
+   * - non-overlap of pump and recharge, edge centre to edge centre
+     - 2.5 ns
+     - 2.5 ns
+   * - first slot after the operating point
+     - 0.2 T
+     - 20 ns
+   * - charge window start, before the slot start
+     - 0.05 T
+     - 5 ns
+   * - charge window end, after the pump opens
+     - 0.4 T, or 3 ns plus the settle time where that is longer
+     - 40 ns
+   * - trim change of the next code, after the window end
+     - 0.1 T, with an edge of 0.01 T
+     - 10 ns
+   * - time step and largest step
+     - T / 1000 and T / 100
+     - 0.1 ns and 1 ns
+
+The window takes in the recharge edge that follows the pump and its settling, and it always closes
+before the next trim change, because a trim edge couples into ``IN`` through the wiring. Before this
+scheme the window closed a fixed 40 ns after the pump opened, which overlapped the trim change at 1.5
+``T`` for any clock above 12.5 MHz.
+
+Settling of the pump
+~~~~~~~~~~~~~~~~~~~~
+
+The pump and recharge phases must each settle the packet to 0.01 % (``SETTLE_ACCURACY``). The sizing
+predicts the time constants of both phases at every corner and trim code. Plate B is tied through its
+switch to ``VINTREF`` and each capacitor group through its own switches to its reference, and the time
+constants are the eigenvalues of ``G^-1 C`` for the node voltages of this network. Each switch
+conductance is ``ids / vds`` at 50 mV from the gm/ID table of its corner, with the gate at the
+corner's supply (or at ground for a PMOS), the source at its reference and the bulk at ``VSS`` or
+``AVDD``. A set trim bit has its select and drive switches in series. The settle time is ``ln(10^4)``,
+9.2, times the slowest time constant, and ``build/sizing.json`` holds it under ``packet.settle``.
+
+For the default specification the slowest is the pump phase at ``ss_hot``, 2.47 ns at code 31, which
+gives a settle time of 22.7 ns. ``tests/test_packet_timing.py`` holds the estimate against the decay
+of the current into ``IN`` in a schematic run at ``ss_hot`` and code 31. In that run the current fell
+with 2.18 ns, so the estimate is 13 % long. At tt (code 31, 1.28 ns against 1.12 ns) and at code 0
+of both corners it was 14 to 16 % long, so the settle time errs on the safe side.
+
+The sizing refuses a specification where the settle time does not fit. A clock too fast for the
+pump is refused with a message that names ``clock.frequency`` and gives the highest clock for that
+packet, for example a 1 uA full scale at 16 MHz, which needs 54 ns. A packet so large that its trim
+swing leaves the NMOS trim switches less than 0.1 V of gate overdrive at some corner is refused with a
+message that names ``signal.current_max`` and ``clock.frequency``. For a 200 nA full scale this
+happens below 1.8 MHz, where ``VTRIMHI`` rises above 1.8 V.
+
+Clock range
+~~~~~~~~~~~
+
+For a 200 nA full scale the sizing serves clocks from 1.8 MHz to 30 MHz, and the bench timing fits
+everywhere in that range, because the settle time shrinks with the packet. Above 30 MHz the trim
+range no longer holds the margin at both ends with a fine enough step, and the sizing refuses the
+specification before the bench does. ``tests/test_packet_timing.py`` checks the rendered times from
+2 MHz to 25 MHz, refuses a clock 0.1 % past the limit of a given settle time, and runs the packet
+bench on the schematic at 16 MHz, where at tt it chose code 29 with 0.15 % of error against the
+31.25 fC target.
+
+Copies of the project with a faster clock passed the four packet rows on their extracted layouts
+(``signoff run signoff/channel.toml --only drc,lvs,pex,spec -j 2``, 2026-12-20, with the bench timing
+of this section).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - Packet
+     - ``packet_trimmed`` (30 samples)
+     - ``packet_trimmed_corners``
+     - ``packet_prediction``
+     - ``trim_step_prediction``
+   * - 16 MHz
+     - 31.25 fC, 12 units
+     - 0.0048 to 0.30 %
+     - 0.26 % (``ss_hot``)
+     - 2.07 % (``ff_cold``)
+     - 10.2 % (``ff_cold``)
+   * - 25 MHz
+     - 20 fC, 8 units
+     - 0.015 to 0.43 %
+     - 0.24 % (tt)
+     - 3.09 % (tt)
+     - 9.8 % (``ff_cold``)
+
+The packet sits 1.7 to 3.1 % below its prediction in these copies, against about 1 % at 10 MHz,
+because the charge that the sizing does not estimate (switch edges and plate-B wiring, about 0.6 fC)
+is a larger part of a smaller packet. Each sample took 5.7 to 10 s of processor time at both clocks.
 
 Results
 -------

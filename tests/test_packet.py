@@ -176,7 +176,9 @@ def test_main_exits_non_zero_on_a_refused_run(tmp_path, monkeypatch, capsys):
 def run_deck(root, cases, tmp_path, charges):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    packet_sizing = sizing.size_packet(spec.load(root / "specs/cix_channel.toml"), kit.corners(root / "signoff/channel.limits.toml"))
+    corners = kit.corners(root / "signoff/channel.limits.toml")
+    packet_sizing = sizing.size_packet(spec.load(root / "specs/cix_channel.toml"), corners)
+    packet_sizing["settle"] = sizing.settling(packet_sizing, corners, root / "build/gmid")
     context = benches.packet_context({"packet": packet_sizing, "clock_frequency": 10e6}, cell_include="stub.spice")
     stub = (cases / "packet" / "stub_pump.spice").read_text()
     table = ", ".join(f"{code}, {charge:.9e}" for code, charge in enumerate(charges))

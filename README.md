@@ -38,4 +38,4 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. While rows
 | `tests/` | unit tests, test inputs in `tests/cases/`, planted faults in `tests/faults/`, and the listed misses |
 | `doc/` | design notes, the design review table and measured run times |
 
-The build steps are `python -m aruslope sizing`, `netlist`, `benches` and `layout`, each reading the previous step's output from `build/`, and `gmid`, which sweeps the hv devices into gm/ID tables at every corner (`doc/gmid.rst`). Once they are built, `.venv/bin/python -m aruslope gmid-max` prints the largest gm/ID of the hv PMOS at 1 uA per device at tt and `ss_hot`.
+The build steps are `python -m aruslope gmid`, `sizing`, `netlist`, `benches` and `layout`, each reading the previous step's output from `build/`. The first sweeps the hv devices into gm/ID tables at every corner (`doc/gmid.rst`), from which the sizing takes the switch conductances of the pump. Once they are built, `.venv/bin/python -m aruslope gmid-max` prints the largest gm/ID of the hv PMOS at 1 uA per device at tt and `ss_hot`.
