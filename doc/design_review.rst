@@ -225,4 +225,41 @@ switch scheme of ``aru_pump`` was changed.
        times the processor time.
      - The ``trim_step_prediction`` row: 5.6 % at worst for the default specification and 8.4 % for the
        120 nA copy (``signoff run ... --only drc,lvs,pex,spec``, 2026-12-20).
+   * - P10
+     - The packet deck closed its charge window a fixed 40 ns after the pump opened, while the next trim
+       change came 1.5 clock periods after the slot start, so above 12.5 MHz every window took in a trim
+       edge. The search runs also kept the step run's code in the slots they did not set. Copies of the
+       project at faster clocks missed ``trim_step_prediction`` by 94 to 254 % and ``packet_trimmed`` by up
+       to 2.6 %.
+     - high
+     - Every time of the deck except the switch edges and the non-overlap is a fraction of the clock
+       period, the window closes a tenth of a period before the trim change, and every run sets all slot
+       codes. The sizing predicts the settle time of the pump from the switch conductances and refuses a
+       clock or a packet that the pump cannot settle, naming the fields.
+     - ``tests/test_packet_timing.py`` (times from 2 to 25 MHz, a clock 0.1 % past the limit, the settle
+       time against a simulated decay, a schematic packet run at 16 MHz). Copies at 2, 16 and 25 MHz met
+       the four packet rows on their extracted layouts, and at 10 MHz all 33 packet figures stayed the same
+       (pump notes).
+   * - P11
+     - The pump reserved the space above the plate-B switches and the pin corridors by handing it to the
+       router as metal of the net. The router then counted that empty space as metal that its pads could
+       join. At a 2 MHz clock (92 units) a pad of plate B reached 30 nm into the landing of the top plate
+       and 95 nm into the reserved space below it, which left a notch that broke M4.a.
+     - medium
+     - The router takes reserved space apart from metal: other nets keep out of it, but no pad counts it as
+       metal to join.
+     - ``tests/test_router.py`` routes to an off-grid landing above a reserved zone at five offsets, which
+       fail when the zone is handed over as metal. The 2 MHz copy passed drc and lvs after the change.
+   * - P12
+     - With the router change of P11 alone, plate B took a new route up the edge of its zone, 300 nm from
+       the gate landing of the recharge switch. The extracted coupling from ``RECH_EN`` to plate B rose from
+       0.30 to 0.64 fF, the packet fell about 2 % below its prediction, and ``ff_cold`` needed code 31 at
+       10 MHz. The copies at 16 and 25 MHz ran out of trim range at ``ff_cold`` (``packet_trimmed_corners``
+       3.4 and 4.4 %). The packet depended on where the router happened to run plate B.
+     - high
+     - Plate B is wired by the generator, not the router: a strap across the switch drains, a Metal2 trunk
+       on the node column between them up the middle of the zone, and a Metal3 bar to a Via3 whose Metal4
+       pad lies wholly under the top plate landing.
+     - The extracted ``RECH_EN`` coupling is 0.30 fF again, and the packet rows of the default design and of
+       the copies at 2, 16 and 25 MHz on their extracted layouts (pump notes).
 

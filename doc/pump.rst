@@ -106,10 +106,17 @@ keeps the bottom plate wiring away from the top plate sheet. The top plate leave
 TopMetal2 to a Metal4 landing above the plate-B switches.
 
 The switches sit in rows below the array, the NMOS inside a p+ guard ring and the PMOS in an n-well
-with its tap bar. Every net is joined by the project's grid router on Metal1 to Metal4 (500 nm
-grid), and the pins are Metal3 squares with labels in one row at the bottom. The pins of the two
-plate-B switches (``IN`` and ``VINTREF``) sit under their switches, with a corridor reserved up to the
-switch and one free track on each side, so no other net runs along ``IN``. Each device instance
+with its tap bar. Every net but plate B is joined by the project's grid router on Metal1 to Metal4
+(500 nm grid), and the pins are Metal3 squares with labels in one row at the bottom. The pins of the
+two plate-B switches (``IN`` and ``VINTREF``) sit under their switches, with a corridor reserved up to
+the switch and one free track on each side, so no other net runs along ``IN``. A reserved corridor
+keeps other nets out, but it holds no metal, so the router checks its own shapes without it.
+
+Plate B is drawn by the generator. A Metal2 strap joins the drains of its two switches, a Metal2 trunk
+rises on the router column between them, in the middle of the space reserved above the switches, and a
+Metal3 bar takes it to a Via3 whose Metal4 pad lies wholly under the top plate landing. Left to the
+router, plate B ran up the edge of that space beside the gate landing of the recharge switch, and the
+coupling from ``RECH_EN`` doubled (finding P12 of the design review). Each device instance
 carries its role (``pump``, ``trim3``, ``dummy``, ``switch.plate_b.recharge``, ``tap``) as GDS
 property 1.
 

@@ -135,7 +135,8 @@ def test_small_pump_routes_every_net(cases, tmp_path):
     netlist_path = cases / "layout_schematic" / "small_pump.spice"
     built = pump.build({"packet": {"unit_side": 1.16e-6}}, netlist_path, tmp_path / "small_pump.gds", cell="small_pump")
     circuit = schematic.read(netlist_path, "small_pump")
-    assert set(built.routed) == set(circuit.nets())
+    assert set(built.routed) | built.wired == set(circuit.nets())
+    assert not set(built.routed) & built.wired
     layout = db.Layout()
     layout.read(str(tmp_path / "small_pump.gds"))
     assert layout.top_cell().name == "small_pump"
@@ -184,3 +185,38 @@ def test_sheet_over_an_inner_unit_matches_the_sizing(drawn, design):
     geometry = pump.unit_geometry(design[0]["packet"]["unit_side"])
     assert covered == pytest.approx(geometry.plate**2 - geometry.mim**2, rel=1e-6)
     assert geometry.pitch == pytest.approx(pitch * 1e-9)
+
+
+# plate B wired by the generator up the middle of its zone
+def test_plate_b_is_drawn_up_the_middle(drawn):
+    drains = drawn.plate_drains()
+    landing = next(one.box for one in drawn.terminals if one.net == drawn.top_net and one.layer == "Metal4")
+    assert drawn.wired == {drawn.top_net}
+    trunk = [polygon.bbox() for polygon in drawn.metal["Metal2"][drawn.top_net].each()
+             if polygon.bbox().top > max(box.top for box in drains)]
+    assert len(trunk) == 1
+    middle = sum(box.center().x for box in drains) / len(drains)
+    assert abs(trunk[0].center().x - middle) <= drawn.grid / 2
+    via3 = [polygon.bbox() for polygon in db.Region(drawn.top.shapes(drawn.layer("Via3"))).each()
+            if polygon.bbox().overlaps(landing.enlarged(500, 500))]
+    assert len(via3) == 1
+    pad = drawn.pad_half["Metal4"][0]
+    assert landing.left <= via3[0].center().x - pad and via3[0].center().x + pad <= landing.right
+
+
+# The landing's left edge is put at these distances from the trunk column, so that the trunk column
+# falls near one edge of the landing or just outside it.
+@pytest.mark.parametrize("edge", [-1100, -1030, -970, -900, -170, -100, -30, 30, 70, 130, 330])
+def test_plate_b_pad_stays_under_an_off_grid_landing(design, edge):
+    drawn = pump.draw(*design)
+    landing = next(one for one in drawn.terminals if one.net == drawn.top_net and one.layer == "Metal4")
+    drains = drawn.plate_drains()
+    trunk = drawn.snap(sum(box.center().x for box in drains) // len(drains) + drawn.grid // 2)
+    moved = landing.box.moved(trunk + edge - landing.box.left, 0)
+    drawn.terminals = [one for one in drawn.terminals if one is not landing]
+    drawn.metal["Metal4"][drawn.top_net] = db.Region()
+    drawn.terminals.append(pump.Terminal(drawn.top_net, "Metal4", moved))
+    drawn.wire_plate()
+    metal4 = (db.Region(moved) + drawn.metal["Metal4"][drawn.top_net]).merged()
+    width = drawn.rules.metal("Metal4").width
+    assert metal4.width_check(width).is_empty() and metal4.space_check(drawn.rules.metal("Metal4").space).is_empty()

@@ -23,6 +23,7 @@ class Case:
         self.router = Router(rules, db.Box(0, 0, width, height), **options)
         self.terminals = []
         self.blocks = []
+        self.reserved = []
         self.result = None
 
     def terminal(self, net, layer, box):
@@ -36,6 +37,10 @@ class Case:
     def block(self, layer, region, net=None):
         self.router.block(layer, region, net)
         self.blocks.append((layer, region, net))
+
+    def reserve(self, layer, region, net):
+        self.router.reserve(layer, region, net)
+        self.reserved.append((layer, region, net))
 
     def route(self, **options):
         self.result = self.router.route(**options)
@@ -340,6 +345,34 @@ def test_small_pad_between_grid_lines_is_reached(rules):
     case.at("a", "Metal2", 9, 9)
     case.route()
     assert_clean(case)
+
+
+# A reserved zone under an off-grid landing, as the pump keeps clear above the top plate switches. The
+# zone holds no metal, so a pad that sticks out of the landing into it must not leave a notch.
+@pytest.mark.parametrize("offset_x, offset_y", [(0, 0), (-70, -50), (30, -95), (-170, 120), (215, -205)])
+def test_reserved_zone_is_not_metal(rules, offset_x, offset_y):
+    case = Case(rules, 8000, 9000)
+    x, y = case.router.node(7, 12)
+    landing = db.Box(x + offset_x - 1000, y + offset_y, x + offset_x, y + offset_y + 1000)
+    case.terminal("top", "Metal4", landing)
+    zone = db.Box(landing.left - 600, 1000, landing.right + 600, landing.bottom)
+    for layer in ("Metal2", "Metal3", "Metal4"):
+        case.reserve(layer, db.Region(zone), "top")
+    case.at("top", "Metal2", 6, 3)
+    case.at("other", "Metal3", 1, 8)
+    case.at("other", "Metal3", 14, 8)
+    case.route()
+    assert_clean(case)
+    for layer in ("Metal2", "Metal3", "Metal4"):
+        assert case.result["other"].get(layer, db.Region()).interacting(db.Region(zone)).is_empty(), layer
+
+
+def test_reservation_on_a_cut_layer_is_refused(rules):
+    case = Case(rules, 4000, 4000)
+    with pytest.raises(ValueError, match="reserved space goes on"):
+        case.reserve("Via2", db.Region(db.Box(0, 0, 1000, 1000)), "a")
+    with pytest.raises(ValueError, match="non-empty"):
+        case.reserve("Metal2", db.Region(), "a")
 
 
 def test_nets_stay_apart_and_each_is_one_piece(rules):

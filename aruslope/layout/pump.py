@@ -129,6 +129,7 @@ class Pump:
         self.top = self.layout.create_cell(circuit.name)
         self.terminals = []
         self.metal = {name: {} for name in ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4")}
+        self.reserved = {name: {} for name in ("Metal1", "Metal2", "Metal3", "Metal4")}
         self.array = None
         self.placement = {}
         self.corridors = []
@@ -140,7 +141,9 @@ class Pump:
         self.routing, self.rules = routing, rules.sg13g2()
         probe = routing.Router(self.rules, db.Box(0, 0, 10 * PAD, 10 * PAD))
         self.grid, self.metal2_pad = probe.pitch, probe.pad_half[1]
+        self.pad_half = dict(zip(routing.METALS, probe.pad_half))
         self.pads = {}
+        self.wired = set()
 
     def layer(self, name):
         return pcells.layer(self.layout, name)
@@ -153,6 +156,10 @@ class Pump:
     def block(self, layer, shapes, net):
         """Record metal that the router must avoid, or may join when it is on the same net."""
         self.metal[layer].setdefault(net, db.Region()).insert(shapes)
+
+    def reserve(self, layer, shapes, net):
+        """Record space that only the net's routes may use, with no metal drawn in it."""
+        self.reserved[layer].setdefault(net, db.Region()).insert(shapes)
 
     def place(self, cell, x, y, role, name=None):
         instance = self.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, y)))
@@ -327,8 +334,49 @@ class Pump:
         margin = self.grid - 2 * self.metal2_pad[0] - max([metal.space] + [rule.space for rule in metal.wide if rule.width < zone.width()])
         zone = db.Box(zone.left - margin, zone.bottom, zone.right + margin, bottom)
         for layer in ("Metal2", "Metal3", "Metal4"):
-            self.block(layer, zone, self.top_net)
+            self.reserve(layer, zone, self.top_net)
         return zone
+
+    def wire_plate(self):
+        """Join the plate-B switch drains to the top plate landing with drawn metal, up the middle of the
+        reserved zone.
+
+        The router is free to run plate B along the edge of the zone, next to the gate landing of the
+        recharge switch, and in the default layout that doubled the coupling from RECH_EN, which moves
+        the packet by about 2 %. The drains are strapped on their row, a Metal2 trunk on the node column
+        between them rises to the row of the landing's bottom edge, and a Metal3 bar takes it over to
+        a Via3 on the nearest column whose Metal4 pad lies wholly under the landing.
+        """
+        drains = self.plate_drains()
+        landing = next(terminal.box for terminal in self.terminals if terminal.net == self.top_net and terminal.layer == "Metal4")
+        rows = {box.center().y for box in drains}
+        if len(rows) != 1:
+            raise LayoutError(f"the plate-B switch drains sit on {len(rows)} rows, and the plate wiring joins one")
+        y_drain = rows.pop()
+        grid = self.grid
+        x_trunk = self.snap(sum(box.center().x for box in drains) // len(drains) + grid // 2)
+        y_via = self.snap(landing.bottom, up=True)
+        half4 = self.pad_half["Metal4"]
+        columns = [x for x in range(self.snap(landing.left, up=True), landing.right + 1, grid)
+                   if landing.left <= x - half4[0] and x + half4[0] <= landing.right]
+        if not columns:
+            raise LayoutError(f"no router column puts a Metal4 pad wholly under the top plate landing {landing}")
+        x_via3 = min(columns, key=lambda x: (abs(x - x_trunk), x))
+
+        half2, half3 = self.pad_half["Metal2"], self.pad_half["Metal3"]
+        net = self.top_net
+        left, right = min(box.center().x for box in drains), max(box.center().x for box in drains)
+        self.draw("Metal2", db.Box(left - half2[0], y_drain - half2[0], right + half2[0], y_drain + half2[0]), net)
+        self.draw("Metal2", db.Box(x_trunk - half2[0], y_drain - half2[0], x_trunk + half2[0], y_via + half2[1]), net)
+        self.draw("Via2", square((x_trunk, y_via), self.rules.cut("Via2").size), net)
+        # where both vias stack on one column, the bar is stretched to the Metal3 area rule
+        reach = half3[0]
+        if x_via3 == x_trunk:
+            reach = max(reach, -(-self.rules.metal("Metal3").area // (4 * half3[1] * self.rules.grid)) * self.rules.grid)
+        self.draw("Metal3", db.Box(min(x_trunk, x_via3) - reach, y_via - half3[1], max(x_trunk, x_via3) + reach, y_via + half3[1]), net)
+        self.draw("Via3", square((x_via3, y_via), self.rules.cut("Via3").size), net)
+        self.draw("Metal4", db.Box(x_via3 - half4[0], y_via - half4[1], x_via3 + half4[0], y_via + half4[1]), net)
+        self.wired.add(net)
 
     # switches
 
@@ -512,17 +560,18 @@ class Pump:
             half = 2 * self.grid - self.metal2_pad[0] - WIDE_SPACE
             corridor = db.Box(x - half, y - PIN[1] // 2, x + half, landing.top)
             for layer in ("Metal2", "Metal3", "Metal4"):
-                self.block(layer, corridor, pin)
+                self.reserve(layer, corridor, pin)
 
             # Metal1 too, or the router runs other nets right under the pin wire, but not across the taps
-            # that the corridor crosses.
+            # that the corridor crosses or the lanes of another pin.
             taps = db.Region()
-            for net, region in self.metal["Metal1"].items():
-                if net != pin:
-                    taps += region
+            for shapes in (self.metal["Metal1"], self.reserved["Metal1"]):
+                for net, region in shapes.items():
+                    if net != pin:
+                        taps += region
             lanes = db.Region(corridor) - taps.sized(M1_SPACE)
             if not lanes.is_empty():
-                self.block("Metal1", lanes, pin)
+                self.reserve("Metal1", lanes, pin)
         return y - PIN[1] // 2
 
     # routing
@@ -536,8 +585,12 @@ class Pump:
         for layer, nets in self.metal.items():
             for net, region in nets.items():
                 engine.block(layer, region.merged(), net=net)
+        for layer, nets in self.reserved.items():
+            for net, region in nets.items():
+                engine.reserve(layer, region.merged(), net)
         for terminal in self.terminals:
-            engine.terminal(terminal.net, terminal.layer, terminal.box)
+            if terminal.net not in self.wired:
+                engine.terminal(terminal.net, terminal.layer, terminal.box)
         self.routed = engine.route(order=[self.top_net])
         engine.draw(self.layout, self.top, self.routed)
         return self.routed
@@ -570,6 +623,7 @@ def draw(sizing, netlist_path, cell=CELL):
     drains = [box.center().x for box in pump.plate_drains()]
     target = sum(drains) // len(drains) if drains else pump.array_box.center().x
     pump.keep_clear(pump.draw_plate_exit(target))
+    pump.wire_plate()
     pump.draw_pins(bottom - BLOCK_GAP)
     return pump
 

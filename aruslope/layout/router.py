@@ -136,6 +136,7 @@ class Router:
         self._nets = {}
         self._terminals = []
         self._blocks = []
+        self._reserved = []
 
     # grid
 
@@ -176,6 +177,16 @@ class Router:
             raise ValueError(f"empty region given as a block on {layer}")
         owner = None if net is None else self._net(net)
         self._blocks.append((layer, region.dup(), owner))
+
+    def reserve(self, layer, region, net):
+        """Space on a metal that only the routes of net may use. Unlike a block it holds no metal to join."""
+        if layer not in METALS:
+            raise ValueError(f"unknown layer {layer!r}: reserved space goes on {', '.join(METALS)}")
+        if isinstance(region, (db.Box, db.Polygon)):
+            region = db.Region(region)
+        if not isinstance(region, db.Region) or region.is_empty():
+            raise ValueError(f"a reservation on {layer} must be a non-empty klayout.db.Region")
+        self._reserved.append((METALS.index(layer), region.dup(), self._net(net)))
 
     def terminal(self, net, layer, box):
         """A box on a metal that the net must reach."""
@@ -247,11 +258,14 @@ class Router:
 
         self._metal = {key: region.merged() for key, region in metal.items()}
         self._cut_shapes = [region.merged() for region in cut_shapes]
-        keys = sorted(set(metal) | set(extra), key=lambda key: (key[0], owner_order(key[1])))
+        reserved = collections.defaultdict(db.Region)
+        for index, region, owner in self._reserved:
+            reserved[(index, owner)] += region
+        keys = sorted(set(metal) | set(extra) | set(reserved), key=lambda key: (key[0], owner_order(key[1])))
         self._keep = collections.defaultdict(dict)
         for index, owner in keys:
             region = self._metal.get((index, owner), db.Region()) + extra.get((index, owner), db.Region())
-            self._keep[index][owner] = self._keepout(index, region.merged())
+            self._keep[index][owner] = self._keepout(index, (region + reserved.get((index, owner), db.Region())).merged())
 
         self._reaches = []
         self._extensions = collections.defaultdict(db.Region)
@@ -265,7 +279,7 @@ class Router:
             self._reaches.append(shapes)
         for (index, owner), region in sorted(self._extensions.items(), key=lambda item: item[0]):
             self._metal[(index, owner)] = (self._metal[(index, owner)] + region).merged()
-            joined = self._metal[(index, owner)] + extra.get((index, owner), db.Region())
+            joined = self._metal[(index, owner)] + extra.get((index, owner), db.Region()) + reserved.get((index, owner), db.Region())
             self._keep[index][owner] = self._keepout(index, joined.merged())
 
         for index, owner in keys:
