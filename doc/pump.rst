@@ -233,9 +233,9 @@ specification before the bench does. ``tests/test_packet_timing.py`` checks the 
 bench on the schematic at 16 MHz, where at tt it chose code 29 with 0.15 % of error against the
 31.25 fC target.
 
-Copies of the project with a faster clock passed the four packet rows on their extracted layouts
-(``signoff run signoff/channel.toml --only drc,lvs,pex,spec -j 2``, 2026-12-20, with the bench timing
-of this section).
+Copies of the project at 2, 16 and 25 MHz passed drc, lvs and pex, and the four packet rows on
+their extracted layouts (``signoff run signoff/channel.toml --only drc,lvs,pex,spec -j 2`` on the
+code of commit ab01013, 2026-12-20).
 
 .. list-table::
    :header-rows: 1
@@ -246,27 +246,35 @@ of this section).
      - ``packet_trimmed_corners``
      - ``packet_prediction``
      - ``trim_step_prediction``
+   * - 2 MHz
+     - 250 fC, 92 units
+     - 0.0024 to 0.30 %
+     - 0.25 % (``ff_cold``)
+     - 0.24 % (``ff_cold``)
+     - 1.4 % (``ff_cold``)
    * - 16 MHz
      - 31.25 fC, 12 units
-     - 0.0048 to 0.30 %
+     - 0.0029 to 0.30 %
      - 0.26 % (``ss_hot``)
-     - 2.07 % (``ff_cold``)
-     - 10.2 % (``ff_cold``)
+     - 2.08 % (``ff_cold``)
+     - 8.8 % (``ff_cold``)
    * - 25 MHz
      - 20 fC, 8 units
-     - 0.015 to 0.43 %
-     - 0.24 % (tt)
-     - 3.09 % (tt)
-     - 9.8 % (``ff_cold``)
+     - 0.0085 to 0.43 %
+     - 0.22 % (tt)
+     - 3.07 % (``ff_cold``)
+     - 11.5 % (``ff_cold``)
 
-The packet sits 1.7 to 3.1 % below its prediction in these copies, against about 1 % at 10 MHz,
-because the charge that the sizing does not estimate (switch edges and plate-B wiring, about 0.6 fC)
-is a larger part of a smaller packet. Each sample took 5.7 to 10 s of processor time at both clocks.
+The packet sits 1.7 to 3.1 % below its prediction at 16 and 25 MHz, against about 1 % at 10 MHz and
+0.2 % at 2 MHz, because the charge that the sizing does not estimate (switch edges and plate-B wiring,
+about 0.6 fC) is a larger part of a smaller packet. At 25 MHz ``ff_cold`` chose code 29 where 25 was
+predicted, so two codes of range were left. Each sample took 6.7 to 11.2 s of processor time at the
+three clocks, because the largest time step follows the period.
 
 Results
 -------
 
-The figures below come from ``signoff run signoff/channel.toml -j 4`` on commit 0532783, on the
+The figures below come from ``signoff run signoff/channel.toml -j 3`` on commit ab01013, on the
 extracted netlist of the layout, 2026-12-20. The three corners run without mismatch, and the Monte
 Carlo samples at tt.
 
@@ -282,7 +290,7 @@ Carlo samples at tt.
    * - tt
      - 16 (15)
      - 50.04 fC
-     - 0.08
+     - 0.087
      - 0.95
      - 4.7 (bit 1)
    * - ``ss_hot``
@@ -290,17 +298,17 @@ Carlo samples at tt.
      - 49.87 fC
      - 0.26
      - 0.97
-     - 4.1 (bit 1)
+     - 4.0 (bit 1)
    * - ``ff_cold``
      - 27 (26)
      - 49.89 fC
-     - 0.21
-     - 1.00
-     - 5.6 (bit 1)
+     - 0.22
+     - 1.01
+     - 5.1 (bit 1)
    * - 30 samples at tt
      -
      -
-     - 0.0078 to 0.38
+     - 0.013 to 0.39
      -
      -
 
@@ -308,6 +316,13 @@ The measured packet sits about 1 % below the layout prediction at every corner. 
 coupling of plate B to ``RECH_EN`` (0.30 fF in the extraction, which moves 3.3 V against the packet),
 which the sizing does not estimate. In the same run the step, search and check runs of one code agree
 within 0.004 fC.
+
+Two earlier runs show what each change of commits 89d61fd and ab01013 did to these figures. On commit
+89d61fd, with the bench timing of this page and the layout before it, ``signoff run ... --only
+lvs,drc,pex,spec -j 4`` gave all 33 packet figures exactly as on commit 0532783, where the bench
+timing was fixed. Commit ab01013 draws plate B in the generator and moves the via of the ``IN`` and
+``VINTREF`` pin wires by one router row. The same codes are chosen at every corner, the packets move
+by less than 0.01 fC, and the samples move by at most 0.007 %.
 
 The sheet coupling was compared with the extraction of commit 5b4656e, whose layout is the same.
 Between plate B and the packet capacitor's A plate Magic finds 4.52 fF for 18 units, 0.251 fF per
@@ -318,11 +333,12 @@ leaves from the middle of the array.
 Processor time
 --------------
 
-The packet bench prints its own processor time. In the sign-off run above the 33 runs (three corners
-and 30 samples) took 6.3 to 10.3 s each, 8.0 s on average, so one Monte Carlo sample costs about 8 s
-of one core, and the 33 runs 4.4 processor-minutes against the plan's budget of 12. The whole
-sign-off run, with DRC, LVS, extraction, the benches and the three planted faults, took 329 s of wall
-time and 9.9 processor-minutes with four jobs.
+The packet bench prints its own processor time. In the sign-off run of commit ab01013 above, the 33
+runs (three corners and 30 samples) took 5.3 to 10.6 s each, 8.6 s on average, so one Monte Carlo
+sample costs about 9 s of one core, and the 33 runs 4.7 processor-minutes against the plan's budget
+of 12. The three planted faults took 275 s of wall time in that run. On commit 0532783 the whole
+sign-off run, with DRC, LVS, extraction, the benches and the faults, took 329 s of wall time and 9.9
+processor-minutes with four jobs.
 
 The whole ``.ci/run`` on a fresh clone of commit 480762f, with an empty ``HOME`` and held to two
 cores (``taskset -c 0,1``) as on the CI machine, took 532 s of wall time and 13.0 processor-minutes
