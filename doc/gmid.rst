@@ -138,12 +138,11 @@ Sweep time
 ----------
 
 Each run prints the processor time of its ngspice process, which is also kept in
-``build/gmid/sweep_seconds.json``. In ``make build/gmid/sweep_seconds.json JOBS=2`` on this machine
-(2026-12-20, two runs side by side) the nine corners took between 9.9 s (``skew_sf``) and 12.7 s
-(``skew_fs``) each, 101 s in all, and the whole step with reading the raw files and writing the
-tables took 63 s of wall time and 113 s of processor time. The plan's CI budget is 100
-processor-minutes, so the tables cost about 2 % of it. In the two-core CI run of commit 731a299
-(``taskset -c 0,1``) the same runs took 14.7 to 18.1 s each.
+``build/gmid/sweep_seconds.json``. In the two-core CI run of commit aaf957d (``.ci/run`` on a fresh
+clone under ``taskset -c 0,1``, two runs side by side) the nine corners took between 17.1 s
+(``ss_hot``) and 22.3 s (``skew_sf``) each, 168 s in all. That is about 3 % of the plan's CI budget of
+100 processor-minutes. Before the VSB axis grew from five to nine points, the same runs took 14.7 to
+18.1 s each (commit 731a299).
 
 .. list-table::
    :header-rows: 1
@@ -151,20 +150,20 @@ processor-minutes, so the tables cost about 2 % of it. In the two-core CI run of
    * - Corner
      - ngspice processor time
    * - ``tt``
-     - 11.6 s
+     - 19.1 s
    * - ``ss_hot``
-     - 10.7 s
+     - 17.1 s
    * - ``ff_cold``
-     - 10.1 s
+     - 19.8 s
    * - ``slow_cold``
-     - 10.6 s
+     - 18.7 s
    * - ``fast_hot_low``
-     - 12.2 s
+     - 17.2 s
    * - ``slow_fast_passives``
-     - 12.3 s
+     - 17.7 s
    * - ``fast_slow_passives``
-     - 10.9 s
+     - 18.4 s
    * - ``skew_sf``
-     - 9.9 s
+     - 22.3 s
    * - ``skew_fs``
-     - 12.7 s
+     - 17.4 s

@@ -340,7 +340,7 @@ of 12. The three planted faults took 275 s of wall time in that run. On commit 0
 sign-off run, with DRC, LVS, extraction, the benches and the faults, took 329 s of wall time and 9.9
 processor-minutes with four jobs.
 
-The whole ``.ci/run`` on a fresh clone of commit 480762f, with an empty ``HOME`` and held to two
-cores (``taskset -c 0,1``) as on the CI machine, took 532 s of wall time and 13.0 processor-minutes
-(12 min 36 s user and 22 s system, from the script's own ``times``). The CI budget is 100
+The whole ``.ci/run`` on a fresh clone of commit aaf957d, with an empty ``HOME`` and held to two
+cores (``taskset -c 0,1``) as on the CI machine, took 555 s of wall time and 13.6 processor-minutes
+(13 min 0 s user and 33 s system, from the script's own ``times``). The CI budget is 100
 processor-minutes on two cores.
