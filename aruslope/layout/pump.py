@@ -3,22 +3,17 @@
 import dataclasses
 import math
 import re
-from pathlib import Path
 
 import klayout.db as db
 
 from . import pcells, placer, schematic
+from .cell import (GUARD_CLEARANCE, NMOS, PMOS, ROLE, TAP, WELL_MARGIN, WIDE_SPACE, Corridor, Generator, LayoutError,
+                   Terminal, balanced, read_roles, shapes_of, square, via_array)
 
 CELL = "aru_pump"
 CAPACITOR = "cap_cmim"
-NMOS = "sg13_hv_nmos"
-PMOS = "sg13_hv_pmos"
-PCELLS = {CAPACITOR: "cmim", NMOS: "nmosHV", PMOS: "pmosHV"}
 
-# GDS keeps only numbered properties, so the role of every device instance is stored under attribute 1.
-ROLE = 1
-
-# kit rules used above Metal4 and around the devices, in nm
+# kit rules used above Metal4, in nm
 TM1_WIDTH = 1640
 TM1_SPACE = 1640
 TV1 = 420
@@ -28,33 +23,11 @@ TV2_ENCLOSURE = 500
 TM2_WIDTH = 2000
 VIA4 = 190
 VIA4_SPACE = 220
-M1_SPACE = 180
-VIA1 = 190
-METAL2_AREA = 144000     # nm2, so a landing that the router leaves at once by Via2 is legal alone
 
 # drawing choices, in nm
 PAD = 1000               # plate B landing from TopMetal1 down to Metal4
 LANDING = 700            # bottom plate landing on Metal4 and Metal3, around a 2 x 2 via array
-WIDE_SPACE = 240         # Metal4 beside a wide line
-TILE_PITCH = 2000        # switch to switch along a row, a multiple of the router pitch
-ROW_PITCH = 3000         # switch row to switch row, a multiple of the router pitch
-GUARD_CLEARANCE = 900    # device tile to the inner edge of its tap
-TAP = 780                # ptap1 bar width
-NTAP = 1000              # ntap1 bar width (NBL.a)
 BLOCK_GAP = 2000         # between the array, the switch blocks and the pin row
-PIN = (600, 600)
-PIN_PITCH = 2000
-
-
-class LayoutError(ValueError):
-    pass
-
-
-@dataclasses.dataclass
-class Terminal:
-    net: str
-    layer: str
-    box: db.Box
 
 
 def cap_role(device):
@@ -103,76 +76,16 @@ def unit_geometry(side):
     return UnitGeometry(mim.width() * nm, plate.width() * nm, array_pitch(shapes["TopMetal1"][0]) * nm)
 
 
-def via_array(centre, count, size, space):
-    """Boxes of a count x count via array centred on a point."""
-    span = count * size + (count - 1) * space
-    x0, y0 = centre[0] - span // 2, centre[1] - span // 2
-    return [db.Box(x0 + i * (size + space), y0 + j * (size + space), x0 + i * (size + space) + size,
-                   y0 + j * (size + space) + size) for i in range(count) for j in range(count)]
-
-
-def square(centre, side):
-    return db.Box(centre[0] - side // 2, centre[1] - side // 2, centre[0] + side - side // 2, centre[1] + side - side // 2)
-
-
-def shapes_of(cell, layer):
-    return sorted((shape.box for shape in cell.each_shape(layer) if shape.is_box()), key=lambda box: (box.left, box.bottom))
-
-
-class Pump:
-    """The cell being drawn: its layout, top cell, router terminals and placed devices."""
+class Pump(Generator):
+    """The pump being drawn: the generator with its capacitor array, plate B and switches."""
 
     def __init__(self, sizing, circuit):
-        self.circuit = circuit
+        super().__init__(circuit)
         self.packet = sizing["packet"]
-        self.layout = pcells.new_layout()
-        self.top = self.layout.create_cell(circuit.name)
-        self.terminals = []
-        self.metal = {name: {} for name in ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4")}
-        self.reserved = {name: {} for name in ("Metal1", "Metal2", "Metal3", "Metal4")}
         self.array = None
-        self.placement = {}
-        self.corridors = []
-        try:
-            from . import router as routing
-            from . import rules
-        except ImportError as error:
-            raise LayoutError(f"the router is not available ({error})") from None
-        self.routing, self.rules = routing, rules.sg13g2()
-        probe = routing.Router(self.rules, db.Box(0, 0, 10 * PAD, 10 * PAD))
-        self.grid, self.metal2_pad = probe.pitch, probe.pad_half[1]
-        self.pad_half = dict(zip(routing.METALS, probe.pad_half))
-        self.pads = {}
-        self.wired = set()
 
-    def layer(self, name):
-        return pcells.layer(self.layout, name)
-
-    def draw(self, layer, box, net=None):
-        self.top.shapes(self.layer(layer)).insert(box)
-        if layer in self.metal:
-            self.block(layer, box, net)
-
-    def block(self, layer, shapes, net):
-        """Record metal that the router must avoid, or may join when it is on the same net."""
-        self.metal[layer].setdefault(net, db.Region()).insert(shapes)
-
-    def reserve(self, layer, shapes, net):
-        """Record space that only the net's routes may use, with no metal drawn in it."""
-        self.reserved[layer].setdefault(net, db.Region()).insert(shapes)
-
-    def place(self, cell, x, y, role, name=None):
-        instance = self.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, y)))
-        instance.set_property(ROLE, role)
-        if name:
-            self.placement[name] = instance
-        return instance
-
-    def terminal(self, net, layer, box):
-        found = Terminal(net, layer, box)
-        self.terminals.append(found)
-        self.draw(layer, box, net)
-        return found
+    def role_of(self, device):
+        return switch_role(device)
 
     # capacitor groups from the netlist
 
@@ -380,17 +293,6 @@ class Pump:
 
     # switches
 
-    def transistors(self, model):
-        found = []
-        for device in self.circuit.of_model(model):
-            if device.m != 1 or schematic.number(device.parameters.get("ng", "1")) != 1:
-                raise LayoutError(f"{device.name}: only single devices with one finger are drawn (m=1, ng=1)")
-            found.append(device)
-        bulks = {device.nets[3] for device in found}
-        if len(bulks) > 1:
-            raise LayoutError(f"the {model} devices have more than one bulk net: {sorted(bulks)}")
-        return found, bulks.pop() if bulks else None
-
     def plate_drains(self):
         return [pads["drain"].box for pads in self.pads.values() if pads["drain"].net == self.top_net]
 
@@ -407,109 +309,22 @@ class Pump:
         at = max(0, min(len(others), per_row // 2 - (len(plate) + 2) // 2))
         return others[:at] + [None] + plate + [None] + others[at:]
 
-    def snap(self, value, up=False):
-        step = self.grid
-        return -((-value) // step) * step if up else (value // step) * step
-
-    def gate_rise(self, channel):
-        """Gate landing row above the source and drain row, for a channel width in nm."""
-        return self.snap(350 + channel + 220, up=True)
-
-    def landing(self, net, x, y):
-        """Via1 at a router node with the router's own Metal2 pad on it, so the router joins it cleanly."""
-        self.draw("Via1", square((x, y), VIA1), net)
-        half_x, half_y = self.metal2_pad
-        half_y = max(half_y, -(-METAL2_AREA // (4 * half_x)) + 5)
-        return self.terminal(net, "Metal2", db.Box(x - half_x, y - half_y, x + half_x, y + half_y))
-
-    def tile(self, device, x, y, flip=False):
-        """One transistor with its source and drain landed on router nodes (x, y) and (x + 2 grid, y), and its gate
-        contacted above the channel and landed on the node row above, at x + grid. A flipped tile has its drain
-        on the right."""
-        cell = pcells.device(self.layout, PCELLS[device.model], w=pcells.microns(device.value("w")),
-                             l=pcells.microns(device.value("l")), ng="1")
-        strips = shapes_of(cell, self.layer("Metal1"))
-        strips = sorted({(box.left, box.right): box for box in strips}.values(), key=lambda box: box.left)
-        if len(strips) != 2:
-            raise LayoutError(f"{PCELLS[device.model]} drew {len(strips)} Metal1 strips, not a source and a drain")
-        gate = shapes_of(cell, self.layer("GatPoly"))[0]
-        channel = cell.bbox_per_layer(self.layer("Activ")).height()
-        grid = self.grid
-        gate_x = x + grid
-        x0, y0 = gate_x - (gate.left + gate.right) // 2, y + 350
-        self.place(cell, x0, y0, switch_role(device), device.name)
-        strips = [box.moved(x0, y0) for box in strips]
-
-        pads = {}
-        sides = [(device.nets[0], "drain"), (device.nets[2], "source")]
-        if flip:
-            sides.reverse()
-        for box, (net, name), via_x in zip(strips, sides, (x, x + 2 * grid)):
-            self.block("Metal1", box, net)
-            self.draw("Metal1", db.Box(min(box.left, via_x - 145), y - 145, max(box.right, via_x + 145), y0 + 60), net)
-            pads[name] = self.landing(net, via_x, y)
-
-        # gate contact, as wide as the spacing to the source and drain strips allows
-        top = y0 + channel
-        half = min(145, gate_x - strips[0].right - M1_SPACE, strips[1].left - gate_x - M1_SPACE)
-        if half < VIA1 // 2 + 10:
-            raise LayoutError(f"{device.name}: no room for a gate contact between its source and drain")
-        gate_y = y + self.gate_rise(channel)
-        self.draw("GatPoly", db.Box(x0 + gate.left, top, x0 + gate.right, top + 370))
-        self.draw("Cont", db.Box(gate_x - 80, top + 140, gate_x + 80, top + 300))
-        self.draw("Metal1", db.Box(gate_x - half, top + 90, gate_x + half, gate_y + 145), device.nets[1])
-        pads["gate"] = self.landing(device.nets[1], gate_x, gate_y)
-        self.pads[device.name] = pads
-        return db.Box(x - 145, y - 145, x + 2 * grid + 145, gate_y + 145) + cell.bbox().moved(x0, y0)
-
-    def rows_of(self, devices, left, right, top):
-        """Place devices in rows below top, centred between left and right; returns the box the tiles take.
-
-        A top plate switch whose far side is a pin opens a corridor from its landing down to the pin row, and no
-        tile below is placed on it.
-        """
-        widest = max(1, (right - left) // TILE_PITCH)
+    def per_row(self, devices, widest):
+        """Room for the empty slots beside the top plate switches, and a slot more for each corridor they open."""
         plate = self.plate_switches(devices)
         slots = len(devices) + (2 if plate else 0)
         openings = sum(1 for device in plate if set(device.nets[:3]) & set(self.circuit.pins))
-        per_row = min(widest, math.ceil(slots / math.ceil(slots / widest)) + openings)
-        ordered = self.order(devices, per_row)
-        rise = max(self.gate_rise(round(device.value("w") * 1e9)) for device in devices) + 145
-        base = self.snap((left + right) // 2 - (per_row * TILE_PITCH) // 2) + TILE_PITCH // 2 - self.grid
-        columns = [base + slot * TILE_PITCH for slot in range(per_row)]
-        extent = db.Box()
-        row, queue = 0, list(ordered)
-        while queue:
-            free = [x for x in columns if not any(x <= corridor <= x + 2 * self.grid for _, corridor in self.corridors)]
-            if not free:
-                raise LayoutError("the pin corridors leave no room for the switches")
-            y = self.snap(top - rise) - row * ROW_PITCH
-            for x in free:
-                if not queue:
-                    break
-                device = queue.pop(0)
-                if device is None:
-                    continue
-                extent += self.tile(device, x, y, flip=device in plate[:len(plate) // 2])
-                source = self.pads[device.name]["source"]
-                if device in plate and source.net in self.circuit.pins:
-                    self.corridors.append((source.net, source.box.center().x))
-            row += 1
-        return extent
+        return min(widest, balanced(slots, widest) + openings)
 
-    def guard_ring(self, inner, net):
-        """A p+ ring of four ptap1 bars around inner, with Metal1 joined at the corners."""
-        outer = inner.enlarged(TAP, TAP)
-        bars = [db.Box(outer.left, outer.bottom, outer.right, inner.bottom), db.Box(outer.left, inner.top, outer.right, outer.top),
-                db.Box(outer.left, inner.bottom, inner.left, inner.top), db.Box(inner.right, inner.bottom, outer.right, inner.top)]
-        for bar in bars:
-            cell = pcells.device(self.layout, "ptap1", w=pcells.microns(bar.width() * 1e-9), l=pcells.microns(bar.height() * 1e-9))
-            self.place(cell, bar.left, bar.bottom, "tap")
-        frame = db.Region(outer.enlarged(-90, -90)) - db.Region(inner.enlarged(90, 90))
-        self.top.shapes(self.layer("Metal1")).insert(frame)
-        self.block("Metal1", frame, net)
-        self.terminals.append(Terminal(net, "Metal1", bars[1].enlarged(-90, -90)))
-        return outer
+    def flipped(self, device, devices):
+        plate = self.plate_switches(devices)
+        return device in plate[:len(plate) // 2]
+
+    def tiled(self, device):
+        """A top plate switch whose far side is a pin opens a corridor from its landing down to the pin row."""
+        source = self.pads[device.name]["source"]
+        if self.top_net in device.nets[:3] and source.net in self.circuit.pins:
+            self.corridors.append(Corridor(source.net, source.box.center().x, source.box.top))
 
     def draw_switches(self, top):
         nmos, substrate = self.transistors(NMOS)
@@ -522,95 +337,21 @@ class Pump:
         oxide = ring.enlarged(300, 300)
         bottom = ring.bottom
         if pmos:
-            pmos_top = ring.bottom - BLOCK_GAP - 620
-            tiles = self.rows_of(pmos, left + 620, right - 620, pmos_top)
-            bar = db.Box(tiles.left, tiles.bottom - 1500 - NTAP, tiles.right, tiles.bottom - 1500)
-            cell = pcells.device(self.layout, "ntap1", w=pcells.microns(bar.width() * 1e-9), l=pcells.microns(NTAP * 1e-9))
-            self.place(cell, bar.left, bar.bottom, "tap")
-            strip = shapes_of(cell, self.layer("Metal1"))[0].moved(bar.left, bar.bottom)
-            self.block("Metal1", strip, well)
-            self.terminals.append(Terminal(well, "Metal1", strip))
-            nwell = db.Box(tiles.left - 620, bar.bottom - 620, tiles.right + 620, pmos_top + 620)
-            self.draw("NWell", nwell)
+            pmos_top = ring.bottom - BLOCK_GAP - WELL_MARGIN
+            tiles = self.rows_of(pmos, left + WELL_MARGIN, right - WELL_MARGIN, pmos_top)
+            nwell = self.pmos_well(tiles, pmos_top, well)
             oxide += nwell.enlarged(300, 300)
             bottom = nwell.bottom
         self.draw("ThickGateOx", oxide)
         return bottom
 
-    # pins
-
-    def draw_pins(self, top):
-        """A row of Metal3 pins below everything; a pin with a corridor sits at its foot."""
-        y = self.snap(top - PIN[1])
-        fixed = dict(self.corridors)
-        others = [pin for pin in self.circuit.pins if pin not in fixed]
-        spots, x = [], self.snap(self.array_box.center().x - ((len(others) + len(fixed)) * PIN_PITCH) // 2)
-        while len(spots) < len(others):
-            if all(abs(x - corridor) >= PIN_PITCH for corridor in fixed.values()):
-                spots.append(x)
-            x += PIN_PITCH
-        for pin, x in list(zip(others, spots)) + list(fixed.items()):
-            box = db.Box(x - PIN[0] // 2, y - PIN[1] // 2, x + PIN[0] // 2, y + PIN[1] // 2)
-            self.terminal(pin, "Metal3", box)
-            self.top.shapes(self.layer("Metal3.pin")).insert(box)
-            self.top.shapes(self.layer("Metal3.text")).insert(db.Text(pin, db.Trans(x, y)))
-        for pin, x in fixed.items():
-            landing = next(pads["source"].box for pads in self.pads.values() if pads["source"].net == pin and pads["source"].box.center().x == x)
-            # One free track on each side, so no other net runs along the pin wire on the next track.
-            half = 2 * self.grid - self.metal2_pad[0] - WIDE_SPACE
-            corridor = db.Box(x - half, y - PIN[1] // 2, x + half, landing.top)
-            for layer in ("Metal2", "Metal3", "Metal4"):
-                self.reserve(layer, corridor, pin)
-
-            # Metal1 too, or the router runs other nets right under the pin wire, but not across the taps
-            # that the corridor crosses or the lanes of another pin.
-            taps = db.Region()
-            for shapes in (self.metal["Metal1"], self.reserved["Metal1"]):
-                for net, region in shapes.items():
-                    if net != pin:
-                        taps += region
-            lanes = db.Region(corridor) - taps.sized(M1_SPACE)
-            if not lanes.is_empty():
-                self.reserve("Metal1", lanes, pin)
-        return y - PIN[1] // 2
-
-    # routing
-
     def route(self):
-        margin = 2 * self.grid
-        box = self.top.bbox()
-        area = db.Box(self.snap(box.left - margin) - self.grid // 2, self.snap(box.bottom - margin) - self.grid // 2,
-                      self.snap(box.right + margin, up=True) + self.grid // 2, self.snap(box.top + margin, up=True) + self.grid // 2)
-        engine = self.routing.Router(self.rules, area)
-        for layer, nets in self.metal.items():
-            for net, region in nets.items():
-                engine.block(layer, region.merged(), net=net)
-        for layer, nets in self.reserved.items():
-            for net, region in nets.items():
-                engine.reserve(layer, region.merged(), net)
-        for terminal in self.terminals:
-            if terminal.net not in self.wired:
-                engine.terminal(terminal.net, terminal.layer, terminal.box)
-        self.routed = engine.route(order=[self.top_net])
-        engine.draw(self.layout, self.top, self.routed)
-        return self.routed
-
-    def finish(self):
-        self.top.shapes(self.layer("prBoundary")).insert(self.top.bbox())
+        return super().route(order=[self.top_net])
 
 
 def roles(gds_path, cell=CELL):
     """(role, x, y) of every device instance in a built GDS, with x and y in nm."""
-    layout = db.Layout()
-    layout.read(str(gds_path))
-    if not layout.has_cell(cell):
-        raise LayoutError(f"{gds_path} has no cell {cell}")
-    found = []
-    for instance in layout.cell(cell).each_inst():
-        role = instance.property(ROLE)
-        if role is not None:
-            found.append((role, instance.trans.disp.x, instance.trans.disp.y))
-    return found
+    return read_roles(gds_path, cell)
 
 
 def draw(sizing, netlist_path, cell=CELL):
@@ -624,7 +365,7 @@ def draw(sizing, netlist_path, cell=CELL):
     target = sum(drains) // len(drains) if drains else pump.array_box.center().x
     pump.keep_clear(pump.draw_plate_exit(target))
     pump.wire_plate()
-    pump.draw_pins(bottom - BLOCK_GAP)
+    pump.draw_pins(bottom - BLOCK_GAP, pump.array_box.center().x)
     return pump
 
 
@@ -632,9 +373,9 @@ def build(sizing, netlist_path, gds_path, cell=CELL):
     pump = draw(sizing, netlist_path, cell)
     pump.route()
     pump.finish()
-    gds_path = Path(gds_path)
-    gds_path.parent.mkdir(parents=True, exist_ok=True)
-    options = db.SaveLayoutOptions()
-    options.write_context_info = False
-    pump.layout.write(str(gds_path), options)
+    pump.write(gds_path)
+
+    from .symmetry import write_record
+    units = {f"cap.{group}": count for group, count in pump.array.groups().items()}
+    write_record(gds_path, cell, capacitor_dummies=pump.array.dummies, transistor_dummies=0, units=units)
     return pump
