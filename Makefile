@@ -12,8 +12,9 @@ SOURCES := $(shell find aruslope -name '*.py' -o -name '*.j2')
 JOBS ?= 2
 GMID := $(BUILD)/gmid/sweep_seconds.json
 GMID_PLOTS := $(BUILD)/gmid/sg13_hv_nmos.png $(BUILD)/gmid/sg13_hv_pmos.png
+LAYOUTS := $(BUILD)/gds/aru_pump.gds
 
-all: $(BUILD)/sizing.json $(BUILD)/netlist/aru_pump.spice $(BUILD)/benches/packet.sp $(BUILD)/gds/aru_pump.gds $(GMID) $(GMID_PLOTS)
+all: $(BUILD)/sizing.json $(BUILD)/netlist/aru_pump.spice $(BUILD)/benches/packet.sp $(LAYOUTS) $(GMID) $(GMID_PLOTS)
 
 $(VENV)/.done: pyproject.toml
 	python3 -m venv $(VENV)
@@ -41,7 +42,10 @@ $(GMID_PLOTS) &: $(GMID)
 test: $(GMID) | $(VENV)/.done
 	$(PYTHON) -m pytest -q
 
-check: all test
+symmetry: $(LAYOUTS) | $(VENV)/.done
+	$(PYTHON) -m aruslope.layout.symmetry $(LAYOUTS)
+
+check: all test symmetry
 	signoff run signoff/channel.toml; status=$$?; \
 	echo; echo "Open items in signoff/pending:"; grep -v -E '^[[:space:]]*(#|$$)' signoff/pending; \
 	exit $$status
@@ -49,4 +53,4 @@ check: all test
 clean:
 	rm -rf $(BUILD)
 
-.PHONY: all test check clean
+.PHONY: all test symmetry check clean

@@ -117,10 +117,27 @@ rises on the router column between them, in the middle of the space reserved abo
 Metal3 bar takes it to a Via3 whose Metal4 pad lies wholly under the top plate landing. Left to the
 router, plate B ran up the edge of that space beside the gate landing of the recharge switch, and the
 coupling from ``RECH_EN`` doubled (finding P12 of the design review). Each device instance
-carries its role (``pump``, ``trim3``, ``dummy``, ``switch.plate_b.recharge``, ``tap``) as GDS
-property 1.
+carries its role (``cap.pump``, ``cap.trim3``, ``dummy``, ``switch.plate_b.recharge``, ``tap``) as
+GDS property 1.
 
 The cell is 30.6 um by 58.3 um (1824 um2).
+
+Symmetry check
+~~~~~~~~~~~~~~
+
+``aruslope.layout.symmetry`` reads a built GDS and the placement record that the generator writes
+beside it, ``build/gds/aru_pump.placement.json``, which holds the placer's dummy counts and the unit
+count of each group. The cmim instances with a ``cap.*`` or ``dummy`` role form one array on the grid
+of their origins. Every ring site of the array must hold a dummy, and every group must have its
+centroid within 5 nm of the array centre. The members of a matched transistor group
+(``match.GROUP.MEMBER``) must share a centroid within the same 5 nm, and every row that holds a
+matched unit must end in a dummy at both ends. The dummies in the GDS must match the record's counts,
+for capacitors and transistors separately. A device without a role, a missing or unreadable GDS or
+record, and a cell that the GDS does not hold are findings as well, so the check cannot pass without
+having run. ``make check`` runs it on every GDS listed in ``LAYOUTS`` before the sign-off, and a
+finding fails the target and CI. The ring rule is there for finding R7 of the design review, a dummy
+dropped from the top or bottom row, which neither the row ends nor the centroids show. The planted
+fault ``dummy_dropped`` leaves out one dummy of the top row, and the check finds it.
 
 Packet bench
 ------------
