@@ -4,7 +4,7 @@ import dataclasses
 import math
 from pathlib import Path
 
-from . import netlist
+from . import integrator as integrator_module, netlist
 
 # The switch edges and the non-overlap of the pump and recharge phases are those of the channel's own
 # drivers, so they stay fixed when the clock changes. Every other time of the packet deck is a fraction
@@ -118,5 +118,50 @@ def render_packet(sizing, output, **options):
     return text
 
 
+LOOP_STATES = (
+    # name, RST, PUMP_EN, RECH_EN; a reset holds recharge closed and the pump open, as RSTN low does
+    ("recharge", 0, 0, 1),
+    ("pump", 0, 1, 0),
+    ("reset", 1, 0, 1),
+)
+
+
+def loopgain_context(sizing, integrator_include="../netlist/aru_integrator.spice",
+                     pump_include="../netlist/aru_pump.spice", vdd=3.3, cdet="0.5p"):
+    packet, integrator = sizing["packet"], sizing["integrator"]
+    low, high, points_per_decade = integrator_module.SWEEP
+    code = packet["corners"].get("tt", next(iter(packet["corners"].values())))["code"]
+    states = []
+    for index, (name, reset, pump, recharge) in enumerate(LOOP_STATES):
+        states.append({"name": name, "rst": reset, "pump": pump, "recharge": recharge,
+                       "voltage_plot": f"ac{2 * index + 1}", "current_plot": f"ac{2 * index + 2}"})
+    return {
+        "integrator_include": integrator_include,
+        "pump_include": pump_include,
+        "vdd": vdd,
+        "cdet": cdet,
+        "trim_bits": packet["trim_bits"],
+        "trim_pins": [f"TRIM{bit}" for bit in range(packet["trim_bits"])],
+        "trim_levels": ["{vdd}" if code >> bit & 1 else "0" for bit in range(packet["trim_bits"])],
+        "references": packet["references"],
+        "bias_current": f"{sizing['bias_current']:g}",
+        "output_allowance": f"{integrator['output_allowance']:g}",
+        "dc_path": f"{integrator['dc_path']:g}",
+        "states": states,
+        "points_per_decade": points_per_decade,
+        "low": f"{low:g}",
+        "high": f"{high:g}",
+    }
+
+
+def render_loopgain(sizing, output, **options):
+    text = netlist.environment().get_template("loopgain.sp.j2").render(**loopgain_context(sizing, **options))
+    output = Path(output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(text)
+    return text
+
+
 def render_all(sizing, folder):
     render_packet(sizing, Path(folder) / "packet.sp")
+    render_loopgain(sizing, Path(folder) / "loopgain.sp")

@@ -31,7 +31,10 @@ def main(argv=None):
         if args.step == "sizing":
             sizing.run(args.spec, args.limits, f"{args.build}/sizing.json", f"{args.build}/gmid")
         elif args.step == "netlist":
-            netlist.render_pump(sizing.load(f"{args.build}/sizing.json"), f"{args.build}/netlist/aru_pump.spice")
+            sized = sizing.load(f"{args.build}/sizing.json")
+            netlist.render_pump(sized, f"{args.build}/netlist/aru_pump.spice")
+            netlist.render_ota(sized, f"{args.build}/netlist/aru_ota.spice")
+            netlist.render_integrator(sized, f"{args.build}/netlist/aru_integrator.spice")
         elif args.step == "benches":
             benches.render_all(sizing.load(f"{args.build}/sizing.json"), f"{args.build}/benches")
         elif args.step == "layout":

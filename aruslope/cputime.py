@@ -11,15 +11,17 @@ def stat(pid):
     return name, int(fields[1]), int(fields[11]) + int(fields[12])
 
 
-def main():
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    bench = argv[0] if argv else "packet"
     pid = os.getppid()
     for _ in range(3):
         name, parent, ticks = stat(pid)
         if name == "ngspice":
-            print(f"packet_cpu seconds={ticks / os.sysconf('SC_CLK_TCK'):.2f}")
+            print(f"{bench}_cpu seconds={ticks / os.sysconf('SC_CLK_TCK'):.2f}")
             return 0
         pid = parent
-    print("packet_cpu seconds=unknown (no ngspice among the parents)")
+    print(f"{bench}_cpu seconds=unknown (no ngspice among the parents)")
     return 1
 
 

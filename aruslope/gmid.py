@@ -14,8 +14,12 @@ import numpy as np
 
 from . import kit, netlist
 
-FORMAT = 1
-QUANTITIES = ("ids", "gm", "gds", "gmb", "cgg", "cgd", "cgs", "vth", "vdss")
+FORMAT = 3
+# The intrinsic capacitances are PSP's -dQx/dVy, which are not reciprocal (cdg is not cgd in saturation); the
+# overlaps (cgsol, cgdol) and the junctions (cjd, cjs) come apart from them.
+INTRINSIC = ("cgg", "cgd", "cgs", "cdg", "cds", "cdb", "csg", "csd", "csb")
+QUANTITIES = ("ids", "gm", "gds", "gmb", *INTRINSIC, "cgsol", "cgdol", "cjd", "cjs", "vth", "vdss")
+PER_WIDTH = ("ids", "gm", "gds", "gmb", *INTRINSIC, "cgsol", "cgdol", "cjd", "cjs")
 WIDTH = 10e-6
 LENGTHS = (0.5e-6, 0.6e-6, 0.8e-6, 1e-6, 1.5e-6, 2e-6, 3e-6, 5e-6, 10e-6)
 
@@ -340,7 +344,7 @@ class Table:
         result = corner(0, ())
         if gm_id is not None:
             result["gm"] = gm_id * result["ids"]
-        for quantity in ("ids", "gm", "gds", "gmb", "cgg", "cgd", "cgs"):
+        for quantity in PER_WIDTH:
             result[quantity] /= self.width
         result["gm_id"] = result["gm"] / result["ids"]
         return result
@@ -353,7 +357,7 @@ class Table:
         curves = self.curves(index, vds, vsb)
         lower, upper, weight = _bracket(self.vgs, vgs, "VGS")
         values = {quantity: float(_blend(curve[lower], curve[upper], weight)) for quantity, curve in curves.items()}
-        for quantity in ("ids", "gm", "gds", "gmb", "cgg", "cgd", "cgs"):
+        for quantity in PER_WIDTH:
             values[quantity] /= self.width
         return values
 

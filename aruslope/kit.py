@@ -171,3 +171,46 @@ def gmid_corners(path=LIMITS):
     found = corners(path)
     names = {corner.name for corner in found}
     return found + [corner for corner in CROSSINGS if corner.name not in names]
+
+
+@dataclasses.dataclass(frozen=True)
+class RppdModel:
+    """The rppd resistor as the kit models it, at one res corner."""
+
+    sheet: float
+    kappa: float
+    head: float
+    contact: float
+    width_offset: float
+    tc1: float
+    tc2: float
+    contact_tc1: float
+
+    def resistance(self, width, length, bends=0, temp=27.0):
+        """Resistance of one rppd of drawn width and length in m, with bends, at temp in C."""
+        effective_width = width + 0.006e-6
+        effective_length = (bends + 1) * length + (2 / self.kappa * effective_width + self.head) * bends
+        warm = temp - 27.0
+        body = self.sheet * effective_length / (effective_width + self.width_offset) * (1 + self.tc1 * warm + self.tc2 * warm**2)
+        return body + 2 * self.contact / width * (1 + self.contact_tc1 * warm)
+
+
+def rppd(res_corner="typ"):
+    """The rppd model at one res corner (typ, bcs or wcs)."""
+    folder = models()
+    corner = re.search(rf"(?ims)^\.lib\s+res_{re.escape(res_corner)}\s*$(.*?)^\.endl", (folder / "cornerRES.lib").read_text())
+    sheet = corner and re.search(r"(?im)^\s*\.param\s+rsh_rppd\s*=\s*(\S+)", corner[1])
+    if not sheet:
+        raise KitError(f"cornerRES.lib section res_{res_corner} sets no rsh_rppd")
+    text = (folder / "resistors_mod.lib").read_text()
+    body = re.search(r"(?ims)^\.subckt\s+rppd\b(.*?)^\.ends\s+rppd", text)
+    if not body:
+        raise KitError("resistors_mod.lib has no rppd subcircuit")
+    values = {}
+    for name, number in re.findall(r"\b(\w+)\s*=\s*(-?[0-9.]+(?:[eE][+-]?\d+)?)(?![\w*/(])", body[1]):
+        values.setdefault(name.lower(), float(number))
+    missing = [name for name in ("kappa", "ps", "rzspec", "xw", "tc1", "tc2", "tc1rc") if name not in values]
+    if missing:
+        raise KitError(f"the rppd subcircuit gives no {', '.join(missing)}")
+    return RppdModel(_number(sheet[1]), values["kappa"], values["ps"], values["rzspec"], values["xw"] * 1e-6,
+                     values["tc1"], values["tc2"], values["tc1rc"])

@@ -39,3 +39,36 @@ def render_pump(sizing, output):
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(text)
     return text
+
+
+def _devices(integrator):
+    return {name: {"w": microns(part["w"]), "l": microns(part["l"]), "m": part["m"]}
+            for name, part in integrator["devices"].items()}
+
+
+def ota_text(integrator):
+    compensation = integrator["compensation"]
+    return environment().get_template("aru_ota.spice.j2").render(
+        d=_devices(integrator),
+        rz={"w": microns(compensation["resistor_w"]), "l": microns(compensation["resistor_l"]), "b": compensation["resistor_b"]},
+        cc={"w": microns(compensation["side"]), "l": microns(compensation["side"])},
+    )
+
+
+def render_ota(sizing, output):
+    return _write(ota_text(sizing["integrator"]), output)
+
+
+def render_integrator(sizing, output):
+    integrator = sizing["integrator"]
+    side = microns(integrator["cint"]["side"])
+    text = environment().get_template("aru_integrator.spice.j2").render(
+        ota=ota_text(integrator), d=_devices(integrator), cint={"w": side, "l": side, "m": integrator["cint"]["m"]})
+    return _write(text, output)
+
+
+def _write(text, output):
+    output = Path(output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(text)
+    return text

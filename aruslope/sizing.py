@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import benches, gmid, kit, spec as specification
+from . import benches, gmid, integrator, kit, spec as specification
 
 GRID = 10e-9
 MIM_MIN_SIDE = 1.14e-6
@@ -342,11 +342,17 @@ def run(spec_path, limits_path, output, tables="build/gmid"):
         benches.packet_timing(spec.clock_frequency, packet["settle"]["time"])
     except (SizingError, benches.BenchError) as error:
         raise SizingError(f"{spec.source}: {error}") from None
+    try:
+        loop = integrator.run(spec, packet, corners, tables)
+    except integrator.IntegratorError as error:
+        raise SizingError(f"{spec.source}: {error}") from None
     result = {
         "generator": "aruslope.sizing",
         "specification": str(spec_path),
         "clock_frequency": spec.clock_frequency,
+        "bias_current": spec.bias_current,
         "packet": packet,
+        "integrator": loop,
     }
     output = Path(output)
     output.parent.mkdir(parents=True, exist_ok=True)
