@@ -12,7 +12,7 @@ SOURCES := $(shell find aruslope -name '*.py' -o -name '*.j2')
 JOBS ?= 2
 GMID := $(BUILD)/gmid/sweep_seconds.json
 GMID_PLOTS := $(BUILD)/gmid/sg13_hv_nmos.png $(BUILD)/gmid/sg13_hv_pmos.png
-LAYOUTS := $(BUILD)/gds/aru_pump.gds
+LAYOUTS := $(BUILD)/gds/aru_pump.gds $(BUILD)/gds/aru_ota.gds $(BUILD)/gds/aru_integrator.gds
 
 all: $(BUILD)/sizing.json $(BUILD)/netlist/aru_pump.spice $(BUILD)/benches/packet.sp $(LAYOUTS) $(GMID) $(GMID_PLOTS)
 
@@ -30,7 +30,7 @@ $(BUILD)/netlist/aru_pump.spice: $(BUILD)/sizing.json $(SOURCES)
 $(BUILD)/benches/packet.sp: $(BUILD)/sizing.json $(SOURCES)
 	$(ARUSLOPE) benches
 
-$(BUILD)/gds/aru_pump.gds: $(BUILD)/sizing.json $(BUILD)/netlist/aru_pump.spice $(SOURCES)
+$(LAYOUTS) &: $(BUILD)/sizing.json $(BUILD)/netlist/aru_pump.spice $(SOURCES)
 	$(ARUSLOPE) layout
 
 $(GMID): aruslope/gmid.py aruslope/kit.py aruslope/templates/gmid.sp.j2 signoff/channel.limits.toml | $(VENV)/.done

@@ -38,8 +38,15 @@ def main(argv=None):
         elif args.step == "benches":
             benches.render_all(sizing.load(f"{args.build}/sizing.json"), f"{args.build}/benches")
         elif args.step == "layout":
-            from .layout import pump
-            pump.build(sizing.load(f"{args.build}/sizing.json"), f"{args.build}/netlist/aru_pump.spice", f"{args.build}/gds/aru_pump.gds")
+            from .layout import cell, ota, pump, schematic
+            from .layout import integrator as integrator_layout
+            sized = sizing.load(f"{args.build}/sizing.json")
+            try:
+                for module, name in ((pump, "aru_pump"), (ota, "aru_ota"), (integrator_layout, "aru_integrator")):
+                    module.build(sized, f"{args.build}/netlist/{name}.spice", f"{args.build}/gds/{name}.gds")
+            except (cell.LayoutError, schematic.SchematicError) as error:
+                print(f"aruslope layout: {name}: {error}", file=sys.stderr)
+                return 2
         elif args.step == "gmid":
             for corner, seconds in gmid.build_all(args.limits, f"{args.build}/gmid", args.jobs).items():
                 print(f"gm/ID sweep at {corner}: {seconds:.1f} s of processor time")

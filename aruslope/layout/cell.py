@@ -19,6 +19,7 @@ ROLE = 1
 
 # kit rules used around the devices, in nm
 M1_SPACE = 180
+CONT_SPACE = 180
 VIA1 = 190
 METAL2_AREA = 144000     # nm2, so a landing that the router leaves at once by Via2 is legal alone
 
@@ -104,6 +105,27 @@ def unit_order(units):
                 left[name] -= 1
         names.reverse()
     return tuple(half + odd + half[::-1])
+
+
+def clear_corners(inner, pcell, width):
+    """inner, lengthened downwards until the end contacts of a ring's side bars keep Cnt.b to the contacts of its
+    top and bottom bars.
+
+    The PCell centres its contacts along a bar, so the end contacts of a side bar come 70 to 235 nm from its
+    ends. An ntap1 bar 1 um wide has its contacts 80 nm from its long edges, and about one ring height in six
+    broke Cnt.b.
+    """
+    probe = pcells.new_layout()
+    cont = pcells.layer(probe, "Cont")
+    across = pcells.device(probe, pcell, w=pcells.microns(4 * width * 1e-9), l=pcells.microns(width * 1e-9))
+    edge = min(box.bottom for box in shapes_of(across, cont))
+    for extra in range(0, 400, 10):
+        side = pcells.device(probe, pcell, w=pcells.microns(width * 1e-9), l=pcells.microns((inner.height() + extra) * 1e-9))
+        contacts = shapes_of(side, cont)
+        if not contacts or edge + min(box.bottom for box in contacts) >= CONT_SPACE:
+            return db.Box(inner.left, inner.bottom - extra, inner.right, inner.top)
+    raise LayoutError(f"no length of the {pcell} side bars near {inner.height()} nm keeps their contacts {CONT_SPACE} nm "
+                      "from the corners")
 
 
 def read_roles(gds_path, cell):
@@ -373,6 +395,7 @@ class Generator:
 
     def tap_ring(self, inner, net, pcell, width):
         """A ring of four tap bars of a PCell around inner, with Metal1 joined at the corners."""
+        inner = clear_corners(inner, pcell, width)
         outer = inner.enlarged(width, width)
         bars = [db.Box(outer.left, outer.bottom, outer.right, inner.bottom), db.Box(outer.left, inner.top, outer.right, outer.top),
                 db.Box(outer.left, inner.bottom, inner.left, inner.top), db.Box(inner.right, inner.bottom, outer.right, inner.top)]
