@@ -35,17 +35,20 @@ First review of the plan
      - Every transconductance comes from the gm/ID table of its corner. ``C_int`` is 2 pF, ``C_c`` about
        0.2 pF, and ``eps`` is budgeted at 0.3 % at 200 nA.
      - The gm/ID tables of every corner exist (``doc/gmid.rst``), with the lookup held to a direct operating
-       point at each corner in ``tests/test_gmid.py``. ``aruslope gmid-max`` prints the largest hv PMOS
-       gm/ID at 1 uA: 25.5 at tt and 20.9 at ``ss_hot`` within 100 um of width. The integrator sizing
-       (build step 2) will carry the refused transconductance test and the predicted ``eps``. The pump
-       keeps every trim plate driven, so plate B holds its whole capacitance (see P1 below).
+       point at each corner in ``tests/test_gmid.py``. The integrator sizing takes every transconductance
+       from them and refuses a request 0.1 % past the table at each corner (``tests/test_integrator.py``).
+       It predicts ``eps`` at every corner, 0.16 to 0.25 % at 200 nA with ``C_int`` at 5.5 pF and a GBW of
+       5.5 to 9 MHz (integrator notes). The ``conversion_error`` and ``inl`` rows wait for the transfer
+       bench. The pump keeps every trim plate driven, so plate B holds its whole capacitance (see P1 below).
    * - R3
      - In reset the OTA is a follower into the detector, with an estimated margin of 23 to 50 degrees, and
        the loop-gain bench measured only the integrating states.
      - high
      - The reset state is a third loop-gain state at both detector capacitances, held to 60 degrees.
-     - Not covered yet. The loopgain bench (build step 3), row ``phase_margin``. Case 2 of the second review
-       below shows that the isolation must not come from switch resistance.
+     - The loop-gain bench measures the reset state at both detector capacitances, and the project's row
+       ``phase_margin_reset`` holds it to 60 degrees. On the extracted layout the least reset margin is 65.0
+       degrees, at ``ff_cold`` with 0.5 pF (integrator notes). The margin comes from the compensation, not
+       from the switch (see S2).
    * - R4
      - CI did not fit 60 minutes on two cores.
      - high
@@ -71,9 +74,9 @@ First review of the plan
      - medium
      - The symmetry check requires a dummy on every perimeter site and compares the dummy count with the
        generator's placement.
-     - The placer's unit tests require a dummy on every perimeter site of the pump array. The symmetry check
-       on the built GDS and the planted fault are build step 4, open as ``brief:step4:symmetry_check`` and
-       ``brief:fault:dummy_dropped``.
+     - The layout symmetry check (``aruslope.layout.symmetry``) reads every built GDS in ``make check``. Its
+       unit tests drop a dummy from the top row of a ring, and the planted fault ``dummy_dropped`` does the
+       same in the pump generator, which the check catches in every sign-off run.
    * - R8
      - Three 320 us frames cannot check a noise prediction within 20 %, and the stamp quantization is as
        large as the analog noise.
@@ -85,7 +88,9 @@ First review of the plan
        error.
      - medium
      - The part of the residue that changes with the pump rate is limited to 0.05 % of the packet.
-     - Not covered yet. The integrator sizing (build step 2) will predict it, and the ``inl`` row holds it.
+     - The integrator sizing predicts the residue of the previous packet when the next one starts at full
+       rate, and refuses a design above 0.05 %. For the default specification it is 0.002 % at ``ss_hot``
+       (integrator notes). The ``inl`` row waits for the transfer bench.
 
 Second review of the plan
 -------------------------
@@ -121,8 +126,12 @@ Second review of the plan
        three states, and size ``gm2``, ``C_c`` and the current budget together for 60 degrees. The reset
        path must isolate the output by other means than switch resistance.
      - The small-signal run ``doc/review/case2_loop.sp`` (planned OTA at ss_hot, opened at its input) gives
-       the two margins above. The integrator sizing and the loopgain bench (build steps 2 and 3) will
-       cover it through the row ``phase_margin``.
+       the two margins above. The sizing now loads the OTA with ``C_int`` in series with everything on the
+       input in all three states at both detector capacitances. It trades area for current: ``C_int`` grows
+       to 5.5 pF, so that a GBW near 6 MHz meets the ramp error budget, and the rppd nulling resistor puts a
+       left-half-plane zero near crossover. On the extracted layout the rows ``phase_margin`` (least 67.9
+       degrees) and ``phase_margin_reset`` (least 65.0 degrees) are met at every corner, with 5.6 to 5.8 uA
+       in the OTA (integrator notes).
 
 Findings from the pump design
 -----------------------------

@@ -35,8 +35,13 @@ sit at the references, and the PMOS of the plate-A transmission gate to ``VPUMPL
 from its n-well at ``AVDD``. ``Table.conductance`` gives the on-conductance of such a switch as ``ids /
 vds`` at the smallest VDS, 50 mV, for a length on the grid.
 
-From the operating point of every instance the run saves ``ids``, ``gm``, ``gds``, ``gmb``, ``cgg``,
-``cgd``, ``cgs``, ``vth`` and ``vdss``. The capacitances keep the sign that the PSP model gives them.
+From the operating point of every instance the run saves ``ids``, ``gm``, ``gds``, ``gmb``, ``vth`` and
+``vdss``, and the capacitances. These are the intrinsic ones of the gate, drain and source rows as PSP
+gives them (``cgg``, ``cgd``, ``cgs``, ``cdg``, ``cds``, ``cdb``, ``csg``, ``csd``, ``csb``, each
+``-dQx/dVy`` and not reciprocal), the overlaps ``cgsol`` and ``cgdol``, and the junctions ``cjd`` and
+``cjs``. The integrator's loop model needs all of them. Without the transcapacitance ``cdg`` of the
+second stage it put the phase margin 6 to 9 degrees too high. The capacitances keep the sign that the
+PSP model gives them.
 
 The corners are the three sign-off corners and the six crossings of the plan. Only the process and
 the temperature matter to a transistor table.

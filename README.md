@@ -1,6 +1,6 @@
 # aruslope
 
-aruslope turns a detector group's specification into a sized, trimmed and laid-out current-input channel for direct-conversion X-ray sensors, on the IHP SG13G2 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos, cap_cmim, rppd). The channel is the charge-balancing integrator of the counting-and-integrating pixel (*Counting and Integrating Microelectronics Development for Direct Conversion X-ray Imaging*, section 4.3). The first cell built through the whole flow is the packet pump `aru_pump`, with its 5-bit binary trim.
+aruslope turns a detector group's specification into a sized, trimmed and laid-out current-input channel for direct-conversion X-ray sensors, on the IHP SG13G2 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos, cap_cmim, rppd). The channel is the charge-balancing integrator of the counting-and-integrating pixel (*Counting and Integrating Microelectronics Development for Direct Conversion X-ray Imaging*, section 4.3). The cells built through the whole flow so far are the packet pump `aru_pump` with its 5-bit binary trim, the OTA `aru_ota` and the integrator `aru_integrator`.
 
 ## Set-up
 
