@@ -250,8 +250,8 @@ Results on the extracted layout
 -------------------------------
 
 The figures below come from ``signoff run signoff/channel.toml -j 4`` on the extracted netlists of
-``aru_integrator`` and ``aru_pump``, 2026-12-20, on the commit that added the end dummies of every OTA
-row. Each entry gives the measured margin and crossover, with the prediction in parentheses.
+``aru_integrator`` and ``aru_pump``, on the code of commit a338a34, 2026-12-20. Each entry gives the
+measured margin and crossover, with the prediction in parentheses.
 
 .. list-table::
    :header-rows: 1
