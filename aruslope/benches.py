@@ -111,11 +111,7 @@ def packet_context(sizing, cell_include="../netlist/aru_pump.spice", vdd=3.3):
 
 
 def render_packet(sizing, output, **options):
-    text = netlist.environment().get_template("packet.sp.j2").render(**packet_context(sizing, **options))
-    output = Path(output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(text)
-    return text
+    return netlist.write(netlist.environment().get_template("packet.sp.j2").render(**packet_context(sizing, **options)), output)
 
 
 LOOP_STATES = (
@@ -155,11 +151,7 @@ def loopgain_context(sizing, integrator_include="../netlist/aru_integrator.spice
 
 
 def render_loopgain(sizing, output, **options):
-    text = netlist.environment().get_template("loopgain.sp.j2").render(**loopgain_context(sizing, **options))
-    output = Path(output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(text)
-    return text
+    return netlist.write(netlist.environment().get_template("loopgain.sp.j2").render(**loopgain_context(sizing, **options)), output)
 
 
 def render_all(sizing, folder):

@@ -34,11 +34,7 @@ def pump_context(packet):
 
 
 def render_pump(sizing, output):
-    text = environment().get_template("aru_pump.spice.j2").render(**pump_context(sizing["packet"]))
-    output = Path(output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(text)
-    return text
+    return write(environment().get_template("aru_pump.spice.j2").render(**pump_context(sizing["packet"])), output)
 
 
 def _devices(integrator):
@@ -56,7 +52,7 @@ def ota_text(integrator):
 
 
 def render_ota(sizing, output):
-    return _write(ota_text(sizing["integrator"]), output)
+    return write(ota_text(sizing["integrator"]), output)
 
 
 def render_integrator(sizing, output):
@@ -64,10 +60,10 @@ def render_integrator(sizing, output):
     side = microns(integrator["cint"]["side"])
     text = environment().get_template("aru_integrator.spice.j2").render(
         ota=ota_text(integrator), d=_devices(integrator), cint={"w": side, "l": side, "m": integrator["cint"]["m"]})
-    return _write(text, output)
+    return write(text, output)
 
 
-def _write(text, output):
+def write(text, output):
     output = Path(output)
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(text)

@@ -2,7 +2,6 @@ import dataclasses
 import math
 import re
 import shutil
-import subprocess
 
 import jinja2
 import numpy as np
@@ -159,21 +158,8 @@ def test_dc_path_does_not_move_the_crossover(design):
     assert found[1e9]["phase_margin"] == pytest.approx(found[1e11]["phase_margin"], abs=0.01)
 
 
-def ngspice(folder, deck):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    (folder / "deck.sp").write_text(deck)
-    shutil.copy(kit.root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
-                          env={"PATH": "/usr/local/bin:/usr/bin:/bin", "HOME": str(folder), "OMP_NUM_THREADS": "1",
-                               "PDK_ROOT": str(kit.root().parent), "PDK": "ihp-sg13g2"})
-    if done.returncode != 0:
-        pytest.fail(f"ngspice failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
-    return done.stdout
-
-
 # the nulling resistor against the kit's own rppd in ngspice
-def test_rppd_resistance_against_ngspice(tmp_path):
+def test_rppd_resistance_against_ngspice(tmp_path, ngspice):
     deck = "\n".join(["* rppd", ".lib cornerRES.lib res_wcs", ".temp 85", "VA a 0 DC 0.1",
                       "XR a 0 0 rppd w=0.5u l=34.33u b=3 m=1", ".control", "op", "let r = -0.1/i(VA)", "print r", ".endc", ".end"])
     found = float(re.search(r"r = (\S+)", ngspice(tmp_path, deck))[1])
@@ -193,7 +179,7 @@ def built(root, tmp_path_factory, default_spec, design, packet):
 
 
 # the probe's phase margin against a loop opened by a large inductor and capacitor at the OTA input
-def test_probe_against_a_second_method(root, cases, built, corners):
+def test_probe_against_a_second_method(root, cases, built, corners, ngspice):
     sized, folder = built
     corner = next(one for one in corners if one.name == "tt")
     context = benches.loopgain_context(sized, integrator_include="aru_integrator.spice", pump_include="aru_pump.spice",

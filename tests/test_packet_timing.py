@@ -1,7 +1,6 @@
 import dataclasses
 import math
 import re
-import shutil
 import subprocess
 import sys
 
@@ -172,19 +171,6 @@ def test_specification_past_the_pump_is_refused(root, cases, tmp_path, case, wor
     assert not (tmp_path / "sizing.json").exists()
 
 
-def run_ngspice(folder, deck):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    (folder / "deck.sp").write_text(deck)
-    shutil.copy(kit.root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=600,
-                          env={"PATH": "/usr/local/bin:/usr/bin:/bin", "HOME": str(folder), "OMP_NUM_THREADS": "1",
-                               "PDK_ROOT": str(kit.root().parent), "PDK": "ihp-sg13g2"})
-    if done.returncode != 0:
-        pytest.fail(f"ngspice failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
-    return done.stdout
-
-
 def corner_deck(root, design, corner, control):
     """The packet deck of a design at one corner on its schematic, with the kit's models and its own control block."""
     deck = benches.netlist.environment().get_template("packet.sp.j2").render(
@@ -198,13 +184,13 @@ def corner_deck(root, design, corner, control):
 
 
 # the predicted pump time constant against the decay of the current into IN at ss_hot
-def test_pump_time_constant_against_simulation(root, corners, default_spec, tmp_path):
+def test_pump_time_constant_against_simulation(root, corners, default_spec, tmp_path, ngspice):
     design = sized(root, corners, default_spec)
     corner = next(one for one in corners if one.name == "ss_hot")
     netlist.render_pump(design, tmp_path / "aru_pump.spice")
     control = "\n".join([".control", *[f"alterparam c{slot} = 31" for slot in range(3)], "reset",
                          "tran 0.01n 460n 0 0.02n", "wrdata current.txt i(VIN)", ".endc"])
-    run_ngspice(tmp_path, corner_deck(root, design, corner, control))
+    ngspice(tmp_path, corner_deck(root, design, corner, control))
 
     data = np.loadtxt(tmp_path / "current.txt")
     time, current = data[:, 0], np.abs(data[:, 1])
@@ -224,11 +210,11 @@ def test_pump_time_constant_against_simulation(root, corners, default_spec, tmp_
 
 
 # a packet run on the schematic at a faster clock, whose rows hold
-def test_packet_rows_hold_on_the_schematic_at_16_mhz(root, corners, default_spec, tmp_path):
+def test_packet_rows_hold_on_the_schematic_at_16_mhz(root, corners, default_spec, tmp_path, ngspice):
     design = sized(root, corners, dataclasses.replace(default_spec, clock_frequency=16 * MEGAHERTZ))
     corner = next(one for one in corners if one.name == "tt")
     netlist.render_pump(design, tmp_path / "aru_pump.spice")
-    output = run_ngspice(tmp_path, corner_deck(root, design, corner, None))
+    output = ngspice(tmp_path, corner_deck(root, design, corner, None))
 
     packet_sizing = design["packet"]
     runs = packet.parse(output, packet_sizing["trim_bits"])
