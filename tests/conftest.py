@@ -39,3 +39,17 @@ def ngspice():
         return done.stdout
 
     return run
+
+
+@pytest.fixture(scope="session")
+def corners(root):
+    from aruslope import kit
+
+    return kit.corners(root / "signoff/channel.limits.toml")
+
+
+@pytest.fixture(scope="session")
+def default_spec(root):
+    from aruslope import spec
+
+    return spec.load(root / "specs/cix_channel.toml")

@@ -7,17 +7,7 @@ import jinja2
 import numpy as np
 import pytest
 
-from aruslope import benches, gmid, integrator, kit, loop, netlist, sizing, spec
-
-
-@pytest.fixture(scope="module")
-def corners(root):
-    return kit.corners(root / "signoff/channel.limits.toml")
-
-
-@pytest.fixture(scope="module")
-def default_spec(root):
-    return spec.load(root / "specs/cix_channel.toml")
+from aruslope import benches, gmid, integrator, kit, loop, netlist, sizing
 
 
 @pytest.fixture(scope="module")

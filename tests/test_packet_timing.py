@@ -7,19 +7,9 @@ import sys
 import numpy as np
 import pytest
 
-from aruslope import benches, gmid, kit, netlist, packet, sizing, spec
+from aruslope import benches, gmid, kit, netlist, packet, sizing
 
 MEGAHERTZ = 1e6
-
-
-@pytest.fixture(scope="module")
-def corners(root):
-    return kit.corners(root / "signoff/channel.limits.toml")
-
-
-@pytest.fixture(scope="module")
-def default_spec(root):
-    return spec.load(root / "specs/cix_channel.toml")
 
 
 def sized(root, corners, specification):

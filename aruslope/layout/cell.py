@@ -503,3 +503,12 @@ class Generator:
         options = db.SaveLayoutOptions()
         options.write_context_info = False
         self.layout.write(str(gds_path), options)
+
+    def save(self, gds_path, cell, capacitor_dummies=0, transistor_dummies=0, units=None):
+        """Finish the cell, write its GDS and the placement record that the symmetry check reads beside it."""
+        from .symmetry import write_record
+
+        self.finish()
+        self.write(gds_path)
+        write_record(gds_path, cell, capacitor_dummies=capacitor_dummies, transistor_dummies=transistor_dummies,
+                     units=units or {})

@@ -207,9 +207,5 @@ def draw(sizing, netlist_path, cell=CELL, ota_cell=amplifier.CELL):
 def build(sizing, netlist_path, gds_path, cell=CELL):
     integrator = draw(sizing, netlist_path, cell)
     integrator.route(order=[integrator.capacitor.nets[0]])
-    integrator.finish()
-    integrator.write(gds_path)
-
-    from .symmetry import write_record
-    write_record(gds_path, cell, capacitor_dummies=0, transistor_dummies=0, units={})
+    integrator.save(gds_path, cell)
     return integrator

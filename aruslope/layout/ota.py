@@ -420,9 +420,5 @@ def draw(sizing, netlist_path, cell=CELL):
 def build(sizing, netlist_path, gds_path, cell=CELL):
     ota = draw(sizing, netlist_path, cell)
     ota.route()
-    ota.finish()
-    ota.write(gds_path)
-
-    from .symmetry import write_record
-    write_record(gds_path, cell, capacitor_dummies=0, transistor_dummies=ota.dummies, units=ota.record())
+    ota.save(gds_path, cell, transistor_dummies=ota.dummies, units=ota.record())
     return ota

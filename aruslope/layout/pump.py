@@ -372,10 +372,6 @@ def draw(sizing, netlist_path, cell=CELL):
 def build(sizing, netlist_path, gds_path, cell=CELL):
     pump = draw(sizing, netlist_path, cell)
     pump.route()
-    pump.finish()
-    pump.write(gds_path)
-
-    from .symmetry import write_record
     units = {f"cap.{group}": count for group, count in pump.array.groups().items()}
-    write_record(gds_path, cell, capacitor_dummies=pump.array.dummies, transistor_dummies=0, units=units)
+    pump.save(gds_path, cell, capacitor_dummies=pump.array.dummies, units=units)
     return pump
