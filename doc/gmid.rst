@@ -143,11 +143,13 @@ Sweep time
 ----------
 
 Each run prints the processor time of its ngspice process, which is also kept in
-``build/gmid/sweep_seconds.json``. In the two-core CI run of commit aaf957d (``.ci/run`` on a fresh
-clone under ``taskset -c 0,1``, two runs side by side) the nine corners took between 17.1 s
-(``ss_hot``) and 22.3 s (``skew_sf``) each, 168 s in all. That is about 3 % of the plan's CI budget of
-100 processor-minutes. Before the VSB axis grew from five to nine points, the same runs took 14.7 to
-18.1 s each (commit 731a299).
+``build/gmid/sweep_seconds.json``. In the two-core CI run of commit 4c2d03f (``.ci/run`` on a fresh
+clone under ``taskset -c 0,1``, two runs side by side) the nine corners took between
+24.9 s (``ss_hot``) and 39.3 s (``fast_hot_low``) each,
+294 s in all, which is about 5 % of the plan's CI budget of 100 processor-minutes.
+The sweep grew twice in this release, from five to nine points of VSB and from nine to nineteen saved
+quantities. Before both, the same runs took 14.7 to 18.1 s each (commit 731a299). Each table file is
+now about 31 MB.
 
 .. list-table::
    :header-rows: 1
@@ -155,20 +157,20 @@ clone under ``taskset -c 0,1``, two runs side by side) the nine corners took bet
    * - Corner
      - ngspice processor time
    * - ``tt``
-     - 19.1 s
+     - 26.1 s
    * - ``ss_hot``
-     - 17.1 s
+     - 24.9 s
    * - ``ff_cold``
-     - 19.8 s
+     - 30.5 s
    * - ``slow_cold``
-     - 18.7 s
+     - 29.0 s
    * - ``fast_hot_low``
-     - 17.2 s
+     - 39.3 s
    * - ``slow_fast_passives``
-     - 17.7 s
+     - 39.3 s
    * - ``fast_slow_passives``
-     - 18.4 s
+     - 33.9 s
    * - ``skew_sf``
-     - 22.3 s
+     - 36.4 s
    * - ``skew_fs``
-     - 17.4 s
+     - 34.6 s

@@ -296,7 +296,9 @@ Processor time
 --------------
 
 The loop-gain bench prints its own processor time. In the sign-off run above its six runs took 2.0
-to 5.8 s each, 24 s in all, against the plan's budget of 2 processor-minutes.
+to 5.8 s each, 24 s in all, with four runs side by side. In the two-core CI run of commit 4c2d03f they
+took 1.4 to 4.6 s each, 19 s in all, against the plan's budget of 2 processor-minutes. That whole
+``.ci/run`` took 885 s of wall time and 21.9 processor-minutes (pump notes).
 
 
 Layout

@@ -357,7 +357,8 @@ of 12. The three planted faults took 275 s of wall time in that run. On commit 0
 sign-off run, with DRC, LVS, extraction, the benches and the faults, took 329 s of wall time and 9.9
 processor-minutes with four jobs.
 
-The whole ``.ci/run`` on a fresh clone of commit aaf957d, with an empty ``HOME`` and held to two
-cores (``taskset -c 0,1``) as on the CI machine, took 555 s of wall time and 13.6 processor-minutes
-(13 min 0 s user and 33 s system, from the script's own ``times``). The CI budget is 100
+The whole ``.ci/run`` on a fresh clone of commit 4c2d03f, with an empty ``HOME`` and held to two
+cores (``taskset -c 0,1``) as on the CI machine, took 885 s of wall time and 21.9 processor-minutes
+(20 min 46 s user and 69 s system, from the script's own ``times``). That run holds the OTA, the
+integrator, the loop-gain bench and five planted faults besides the pump. The CI budget is 100
 processor-minutes on two cores.
