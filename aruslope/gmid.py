@@ -1,6 +1,7 @@
 """gm/ID tables of the hv devices, one ngspice sweep per corner, and a lookup by corner."""
 
 import dataclasses
+import functools
 import json
 import math
 import os
@@ -379,10 +380,31 @@ def load(corner, name, folder="build/gmid", limits=kit.LIMITS):
     known = [corner.name for corner in kit.gmid_corners(limits)]
     if corner not in known:
         raise TableError(f"unknown corner {corner!r} (the tables cover {', '.join(known)})")
-    table = Table(table_path(folder, corner, name))
+    table = _read(table_path(folder, corner, name))
     if table.corner != corner or table.device != name:
         raise TableError(f"{table.path} holds {table.device} at {table.corner}, not {name} at {corner}")
     return table
+
+
+def _read(path):
+    """The table at path, read once for as long as the file keeps its time and size."""
+    path = Path(path).resolve()
+    try:
+        status = path.stat()
+    except OSError:
+        return Table(path)
+    return _cached(path, status.st_mtime_ns, status.st_size)
+
+
+# A sizing run and the tests ask for the same few tables many times, and each read takes about half a second.
+@functools.lru_cache(maxsize=6)
+def _cached(path, stamp, size):
+    return Table(path)
+
+
+def corner_tables(corners, folder="build/gmid", limits=kit.LIMITS):
+    """Both devices' tables at each corner, as {corner name: {device name: table}}."""
+    return {corner.name: {name: load(corner.name, name, folder, limits) for name in DEVICES} for corner in corners}
 
 
 def lookup(corner, name, length, vds, vsb=0.0, gm_id=None, density=None, folder="build/gmid", limits=kit.LIMITS):

@@ -308,7 +308,7 @@ def compensation(capacitance, resistance, corner, choices, model):
 
 def _tables(corners, folder):
     try:
-        return {corner.name: {name: gmid.load(corner.name, name, folder) for name in gmid.DEVICES} for corner in corners}
+        return gmid.corner_tables(corners, folder)
     except gmid.TableError as error:
         raise IntegratorError(f"integrator: {error}") from None
 

@@ -301,7 +301,7 @@ def settling(packet, corners, folder):
     than TRIM_OVERDRIVE_MIN at some corner is refused.
     """
     try:
-        tables = {corner.name: {name: gmid.load(corner.name, name, folder) for name in gmid.DEVICES} for corner in corners}
+        tables = gmid.corner_tables(corners, folder)
     except gmid.TableError as error:
         raise SizingError(f"settling: {error}") from None
 
