@@ -1,6 +1,8 @@
 """Print the processor time of the ngspice process that called this script."""
 
+import math
 import os
+import re
 import sys
 
 
@@ -9,6 +11,15 @@ def stat(pid):
     name = text[text.index("(") + 1:text.rindex(")")]
     fields = text[text.rindex(")") + 2:].split()
     return name, int(fields[1]), int(fields[11]) + int(fields[12])
+
+
+def seconds(line, bench):
+    """The processor seconds of a line that main printed for bench; a line of another form raises ValueError."""
+    match = re.fullmatch(rf"{re.escape(bench)}_cpu seconds=(\S+)", line.strip())
+    value = float(match[1]) if match else math.nan
+    if not math.isfinite(value):
+        raise ValueError(f"not a processor time of {bench}: {line!r}")
+    return value
 
 
 def main(argv=None):

@@ -8,12 +8,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import loop, sizing as sizing_module
+from . import cputime, loop, sizing as sizing_module
 
 STATES = ("recharge", "pump", "reset")
 INTEGRATING = ("recharge", "pump")
 SUPPLY = re.compile(r"^loopgain_supply state=(\w+) current=(\S+)\s*$")
-CPU = re.compile(r"^loopgain_cpu seconds=(\S+)\s*$")
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
@@ -58,13 +57,10 @@ def parse_log(text):
                 raise LoopgainError(f"unparsed line {line!r}")
             supplies[match[1]] = value
         elif line.startswith("loopgain_cpu"):
-            match = CPU.match(line)
             try:
-                cpu = float(match[1]) if match else None
+                cpu = cputime.seconds(line, "loopgain")
             except ValueError:
-                cpu = None
-            if cpu is None:
-                raise LoopgainError(f"unparsed line {line!r}")
+                raise LoopgainError(f"unparsed line {line!r}") from None
     missing = [state for state in STATES if state not in supplies]
     if missing:
         raise LoopgainError(f"no supply current was printed for {', '.join(missing)}")

@@ -11,10 +11,9 @@ import re
 import sys
 from pathlib import Path
 
-from . import sizing as sizing_module
+from . import cputime, sizing as sizing_module
 
 LINE = re.compile(r"^packet_run kind=(\w+) code=(\S*)(?: charge=(\S*))?\s*$")
-CPU = re.compile(r"^packet_cpu seconds=(\S+)\s*$")
 
 
 class PacketError(ValueError):
@@ -44,13 +43,10 @@ def parse(text, bits):
     for line in text.splitlines():
         line = line.strip()
         if line.startswith("packet_cpu"):
-            match = CPU.match(line)
             try:
-                cpu = float(match[1]) if match else None
+                cpu = cputime.seconds(line, "packet")
             except ValueError:
-                cpu = None
-            if cpu is None:
-                raise PacketError(f"unparsed line {line!r}")
+                raise PacketError(f"unparsed line {line!r}") from None
             continue
         if not line.startswith("packet_run"):
             continue
