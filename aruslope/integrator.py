@@ -276,7 +276,7 @@ def analyse(design, operating, state, detector, plate, points_per_decade=SWEEP[2
     return {"crossover": crossover, "phase_margin": margin}
 
 
-def plate_loads(packet, corner_name, tables, corner):
+def plate_loads(packet, corner_name, tables):
     """What the pump puts on IN at one corner: plate B behind its switch in the pump state, the open switch else."""
     unit = packet["corners"][corner_name]["unit_capacitance"]
     capacitance = (packet["pump_units"] + sum(packet["trim_units"])) * unit
@@ -336,7 +336,7 @@ class Stage:
         reference = packet["references"]["VINTREF"]
         self.operating = {corner.name: Operating(self.parts, self.flows, corner, tables[corner.name], reference, reference)
                           for corner in corners}
-        self.plates = {corner.name: plate_loads(packet, corner.name, tables[corner.name], corner) for corner in corners}
+        self.plates = {corner.name: plate_loads(packet, corner.name, tables[corner.name]) for corner in corners}
         self.slowest_gm1 = min(one.points["M1"]["gm"] for one in self.operating.values())
         self.plate_worst = max(plate["capacitance"] for plate in self.plates.values())
 
