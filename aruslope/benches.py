@@ -154,6 +154,108 @@ def render_loopgain(sizing, output, **options):
     return netlist.write(netlist.environment().get_template("loopgain.sp.j2").render(**loopgain_context(sizing, **options)), output)
 
 
+
+
+# The comparator bench decides over this many cycles at 1 mV of overdrive and measures all but the first two.
+COMPARATOR_CYCLES = 8
+COMPARATOR_SKIPPED = 2
+# the offset search spans this many offset limits either side, in this many halvings
+SEARCH_SPAN = 2.0
+SEARCH_STEPS = 14
+INPUT_STEP = 0.1
+INPUT_EDGE = 1e-9
+
+
+def comparator_context(sizing, cell_include="../netlist/aru_comp.spice", vdd=3.3):
+    comparator = sizing["comparator"]
+    period = 1 / sizing["clock_frequency"]
+    edge = comparator["clock_edge"]
+    changes = []
+    for cycle in range(1, COMPARATOR_CYCLES):
+        start = cycle * period + INPUT_STEP * period
+        before, after = ("+", "-") if cycle % 2 else ("-", "+")
+        changes.append({"start": nanoseconds(start), "end": nanoseconds(start + INPUT_EDGE), "before": before, "after": after})
+    return {
+        "cell_include": cell_include,
+        "vdd": vdd,
+        "threshold": f"{comparator['threshold']['VINTTH']:g}",
+        "load": f"{comparator['load']:.4g}",
+        "period": nanoseconds(period),
+        "half": nanoseconds(period / 2),
+        "edge": nanoseconds(edge),
+        "high": nanoseconds(period / 2 - edge),
+        "changes": changes,
+        "overdrive": f"{comparator['overdrive']:g}",
+        "search_range": f"{SEARCH_SPAN * comparator['threshold']['limit']:.6g}",
+        "search_steps": SEARCH_STEPS,
+        "trial_stop": nanoseconds(period),
+        "trial_read": nanoseconds(0.95 * period),
+        "stop": nanoseconds((COMPARATOR_CYCLES + 0.25) * period),
+        "step": nanoseconds(period / 1000),
+        "max_step": nanoseconds(period / 1000),
+    }
+
+
+def render_comparator(sizing, output, **options):
+    text = netlist.environment().get_template("comparator.sp.j2").render(**comparator_context(sizing, **options))
+    return netlist.write(text, output)
+
+
+# Cycles of the logic bench: reset with COMP high, a steady high decision, a single high decision after
+# idle cycles, and reset again with COMP high. Each window counts the pumps that start inside it.
+LOGIC_WINDOWS = (("reset", 0, 4), ("steady", 4, 12), ("single", 14, 22), ("reset_again", 23, 27))
+LOGIC_CYCLES = 28
+DECISION_DELAY = 0.1
+
+
+def logic_context(sizing, cell_include="../netlist/aru_logic.spice", vdd=3.3):
+    period = 1 / sizing["clock_frequency"]
+    edge = sizing["comparator"]["clock_edge"]
+
+    def at(cycles):
+        return nanoseconds(cycles * period)
+
+    def rise(cycle):
+        # COMP follows the decision of the rising edge half a period into the cycle
+        return (cycle + 0.5 + DECISION_DELAY) * period
+
+    def steps(start_level, changes):
+        points, level = [], start_level
+        for time, new_level in changes:
+            points += [{"time": nanoseconds(time), "level": "{vdd}" if level else "0"},
+                       {"time": nanoseconds(time + EDGE), "level": "{vdd}" if new_level else "0"}]
+            level = new_level
+        return points
+
+    comp_points = steps(1, ((rise(11), 0), (rise(16), 1), (rise(17), 0), (rise(22), 1)))
+    rstn_points = steps(0, (((4 - 0.25) * period, 1), ((23 - 0.25) * period, 0)))
+    loads = {net: f"{value:.4g}" for net, value in sizing["logic"]["external_loads"].items()}
+    return {
+        "cell_include": cell_include,
+        "vdd": vdd,
+        "period": nanoseconds(period),
+        "half": nanoseconds(period / 2),
+        "edge": nanoseconds(edge),
+        "high": nanoseconds(period / 2 - edge),
+        "comp_start": "{vdd}",
+        "comp_points": comp_points,
+        "rstn_start": "0",
+        "rstn_points": rstn_points,
+        "loads": loads,
+        "windows": [{"name": name, "start": at(start), "stop": at(stop)} for name, start, stop in LOGIC_WINDOWS],
+        "step": nanoseconds(period / 1000),
+        "stop": at(LOGIC_CYCLES),
+        "max_step": nanoseconds(period / 200),
+    }
+
+
+def render_logic(sizing, output, **options):
+    text = netlist.environment().get_template("logic.sp.j2").render(**logic_context(sizing, **options))
+    return netlist.write(text, output)
+
+
 def render_all(sizing, folder):
     render_packet(sizing, Path(folder) / "packet.sp")
     render_loopgain(sizing, Path(folder) / "loopgain.sp")
+    render_comparator(sizing, Path(folder) / "comparator.sp")
+    render_logic(sizing, Path(folder) / "logic.sp")

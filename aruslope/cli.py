@@ -35,6 +35,8 @@ def main(argv=None):
             netlist.render_pump(sized, f"{args.build}/netlist/aru_pump.spice")
             netlist.render_ota(sized, f"{args.build}/netlist/aru_ota.spice")
             netlist.render_integrator(sized, f"{args.build}/netlist/aru_integrator.spice")
+            netlist.render_comparator(sized, f"{args.build}/netlist/aru_comp.spice")
+            netlist.render_logic(sized, f"{args.build}/netlist/aru_logic.spice")
         elif args.step == "benches":
             benches.render_all(sizing.load(f"{args.build}/sizing.json"), f"{args.build}/benches")
         elif args.step == "layout":

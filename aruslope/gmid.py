@@ -61,8 +61,8 @@ class Sweep:
         return np.round(self.start + self.step * np.arange(count), 9)
 
 
-VGS = Sweep(0.0, 3.6, 0.02)
-VDS = Sweep(0.05, 3.55, 0.1)
+VGS = Sweep(0.0, 3.7, 0.02)
+VDS = Sweep(0.05, 3.65, 0.1)
 # The switches of the pump see a source-bulk voltage of up to about 2.5 V.
 VSB = (0.0, 0.25, 0.5, 0.75, 1.0, 1.5, 2.0, 2.5, 3.0)
 

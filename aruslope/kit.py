@@ -214,3 +214,38 @@ def rppd(res_corner="typ"):
         raise KitError(f"the rppd subcircuit gives no {', '.join(missing)}")
     return RppdModel(_number(sheet[1]), values["kappa"], values["ps"], values["rzspec"], values["xw"] * 1e-6,
                      values["tc1"], values["tc2"], values["tc1rc"])
+
+
+@dataclasses.dataclass(frozen=True)
+class MosMismatch:
+    """Local mismatch of one hv device as the kit's Monte Carlo draws it for one instance.
+
+    vth is in V um and factor (the mobility factor) in um, both divided by sqrt(m W L) with W L in um2;
+    width and length are absolute spreads of the drawn size in m, drawn once per instance whatever its m.
+    """
+
+    vth: float
+    factor: float
+    width: float
+    length: float
+
+
+def mos_mismatch(device):
+    """The mismatch figures of sg13_hv_nmos or sg13_hv_pmos from the kit's mismatch parameters."""
+    prefix = {"sg13_hv_nmos": "sg13g2_hv_nmos", "sg13_hv_pmos": "sg13g2_hv_pmos"}.get(device)
+    if prefix is None:
+        raise KitError(f"no mismatch figures for {device!r}")
+    path = models() / "sg13g2_moshv_mismatch.lib"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise KitError(f"cannot read {path} ({error})") from None
+    values = dict(re.findall(r"(?im)^\.param\s+(\w+)\s*=\s*(\S+)", text))
+    names = {"vth": "delvto", "factor": "factuo", "width": "dw", "length": "dl"}
+    found = {}
+    for field, suffix in names.items():
+        key = f"{prefix}_{suffix}_mm"
+        if key not in values:
+            raise KitError(f"{path} sets no {key}")
+        found[field] = _number(values[key])
+    return MosMismatch(**found)

@@ -68,3 +68,16 @@ def write(text, output):
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(text)
     return text
+
+
+def render_comparator(sizing, output):
+    return write(environment().get_template("aru_comp.spice.j2").render(d=_devices(sizing["comparator"])), output)
+
+
+def render_logic(sizing, output):
+    devices = [{**device, "name": device["name"].upper(), "w": microns(device["w"]), "l": microns(device["l"])}
+               for device in sizing["logic"]["devices"]]
+    groups = []
+    for gate in sizing["logic"]["gates"]:
+        groups.append({"gate": gate, "devices": [device for device in devices if device["name"].startswith(gate["name"].upper() + "_")]})
+    return write(environment().get_template("aru_logic.spice.j2").render(groups=groups), output)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import benches, gmid, integrator, kit, spec as specification
+from . import benches, comparator, gmid, integrator, kit, logic, spec as specification, timing
 
 GRID = 10e-9
 MIM_MIN_SIDE = 1.14e-6
@@ -346,6 +346,10 @@ def run(spec_path, limits_path, output, tables="build/gmid"):
         loop = integrator.run(spec, packet, corners, tables)
     except integrator.IntegratorError as error:
         raise SizingError(f"{spec.source}: {error}") from None
+    try:
+        clocked = clocked_cells(spec, packet, loop, corners, tables)
+    except (comparator.ComparatorError, logic.LogicError) as error:
+        raise SizingError(f"{spec.source}: {error}") from None
     result = {
         "generator": "aruslope.sizing",
         "specification": str(spec_path),
@@ -353,11 +357,39 @@ def run(spec_path, limits_path, output, tables="build/gmid"):
         "bias_current": spec.bias_current,
         "packet": packet,
         "integrator": loop,
+        **clocked,
     }
     output = Path(output)
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(json.dumps(result, indent=1) + "\n")
     return result
+
+
+def clocked_cells(spec, packet, loop, corners, folder):
+    """The pump logic and then the comparator, which drives the logic's COMP input; and the analog current."""
+    try:
+        tables = gmid.corner_tables(corners, folder)
+    except gmid.TableError as error:
+        raise SizingError(f"clocked cells: {error}") from None
+    pump_logic = logic.size(spec, packet, loop, corners, tables)
+    typical = _typical(corners)
+    choices = logic.Choices()
+    width, length = choices.nmos
+    load = (timing.gate_capacitance(tables[typical.name][timing.NMOS], length, width, typical.vdd)
+            + timing.gate_capacitance(tables[typical.name][timing.PMOS], choices.pmos[1], choices.pmos[0], typical.vdd)
+            + choices.pin_wiring)
+    decision = comparator.size(spec, loop, packet["references"], corners, tables, load)
+    limit = integrator.Choices().analog_limit
+    budget = {}
+    for corner in corners:
+        ota = loop["corners"][corner.name]["supply"]
+        comp = decision["corners"][corner.name]["supply"]
+        if ota + comp > limit:
+            raise SizingError(f"{spec.source}: field clock.frequency = {spec.clock_frequency / 1e6:g} MHz makes the comparator "
+                              f"draw {comp * 1e6:.2f} uA at {corner.name}, which with the OTA's {ota * 1e6:.2f} uA passes "
+                              f"the {limit * 1e6:g} uA analog row")
+        budget[corner.name] = {"ota": ota, "comparator": comp, "total": ota + comp, "left": limit - ota - comp}
+    return {"comparator": decision, "logic": pump_logic, "analog_current": budget}
 
 
 def load(path):

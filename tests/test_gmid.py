@@ -100,7 +100,7 @@ def test_peak_gm_id_against_the_subthreshold_limit(folder, limits, corner_name, 
     (dict(length=0.449e-6), "length"),
     (dict(length=10.01e-6), "length"),
     (dict(vds=0.049), "VDS"),
-    (dict(vds=3.551), "VDS"),
+    (dict(vds=3.651), "VDS"),
     (dict(vsb=-0.001), "VSB"),
     (dict(vsb=3.001), "VSB"),
     (dict(gm_id=40.0), "gm/ID"),
@@ -112,7 +112,7 @@ def test_request_past_an_edge_is_refused(folder, limits, request_, words):
         gmid.lookup("tt", "sg13_hv_nmos", folder=folder, limits=limits, **arguments)
 
 
-@pytest.mark.parametrize("request_", [dict(length=0.45e-6), dict(length=10e-6), dict(vds=0.05), dict(vds=3.55),
+@pytest.mark.parametrize("request_", [dict(length=0.45e-6), dict(length=10e-6), dict(vds=0.05), dict(vds=3.65),
                                       dict(vsb=0.0), dict(vsb=3.0)])
 def test_request_on_an_edge_is_served(folder, limits, request_):
     arguments = dict(length=1e-6, vds=1.05, vsb=0.0, gm_id=8.0) | request_

@@ -1,0 +1,236 @@
+"""Figures of the logic bench, from the windows that its deck prints and the waveforms of its run."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import cputime, sizing as sizing_module
+
+WINDOW = re.compile(r"^logic_window name=(\w+) start=(\S+) stop=(\S+)\s*$")
+WINDOWS = ("reset", "steady", "single", "reset_again")
+SIGNALS = ("CK", "PUMP", "PUMP_EN", "RECH_EN", "RECH_ENB", "RST")
+SUFFIXES = {"n": 1e-9, "u": 1e-6, "p": 1e-12, "": 1.0}
+
+
+class LogicBenchError(ValueError):
+    pass
+
+
+def _time(text, line):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([nup]?)", text)
+    if not match:
+        raise LogicBenchError(f"unparsed time in line {line!r}")
+    return float(match[1]) * SUFFIXES[match[2]]
+
+
+def parse(text):
+    """{'windows': {name: (start, stop)}, 'cpu': seconds} from the deck's log."""
+    windows, cpu = {}, None
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith("logic_window"):
+            match = WINDOW.match(line)
+            if not match or match[1] not in WINDOWS:
+                raise LogicBenchError(f"unparsed line {line!r}")
+            if match[1] in windows:
+                raise LogicBenchError(f"window {match[1]} is printed twice")
+            start, stop = _time(match[2], line), _time(match[3], line)
+            if not stop > start >= 0:
+                raise LogicBenchError(f"window {match[1]} does not run forward in line {line!r}")
+            windows[match[1]] = (start, stop)
+        elif line.startswith("logic_cpu"):
+            try:
+                cpu = cputime.seconds(line, "logic")
+            except ValueError:
+                raise LogicBenchError(f"unparsed line {line!r}") from None
+    missing = [name for name in WINDOWS if name not in windows]
+    if missing:
+        raise LogicBenchError(f"no window {', '.join(missing)} was printed")
+    if cpu is None:
+        raise LogicBenchError("no processor time was printed")
+    return {"windows": windows, "cpu": cpu}
+
+
+def read_waveforms(path):
+    """Time and each signal from the columns that wrdata writes."""
+    path = Path(path)
+    if not path.is_file():
+        raise LogicBenchError(f"{path} does not exist")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise LogicBenchError(f"{path} is garbled ({error})") from None
+    if data.shape[0] < 10 or data.shape[1] != 2 * len(SIGNALS):
+        raise LogicBenchError(f"{path} holds {data.shape[0]} rows of {data.shape[1]} columns, not {len(SIGNALS)} time and value pairs")
+    times = data[:, 0]
+    if any(not np.array_equal(times, data[:, 2 * index]) for index in range(1, len(SIGNALS))) or np.any(np.diff(times) <= 0):
+        raise LogicBenchError(f"{path} does not hold one rising time axis")
+    if not np.all(np.isfinite(data)):
+        raise LogicBenchError(f"{path} holds values that are not finite")
+    return times, {name: data[:, 2 * index + 1] for index, name in enumerate(SIGNALS)}
+
+
+def edges(times, values, level, rising):
+    """Times where values cross level in the given direction, interpolated."""
+    above = values >= level
+    found = np.nonzero(above[1:] != above[:-1])[0]
+    result = []
+    for index in found:
+        if bool(above[index + 1]) != rising:
+            continue
+        first, second = values[index], values[index + 1]
+        result.append(float(times[index] + (level - first) * (times[index + 1] - times[index]) / (second - first)))
+    return result
+
+
+def intervals(times, values, level, high):
+    """(start, stop) of every stretch where values are above level (high) or below it."""
+    starts = edges(times, values, level, high)
+    stops = edges(times, values, level, not high)
+    first_level = values[0] >= level
+    if first_level == high:
+        starts = [float(times[0])] + starts
+    result = []
+    for start in starts:
+        later = [stop for stop in stops if stop > start]
+        result.append((start, later[0] if later else float(times[-1])))
+    return result
+
+
+def level_at(times, values, when, level):
+    return float(np.interp(when, times, values)) >= level
+
+
+def measure(times, signals, windows, vdd):
+    """Pump counts per window, missed recharges, reset faults, the least non-overlap and the worst latency."""
+    level = vdd / 2
+    clock_falls = edges(times, signals["CK"], level, False)
+    clock_rises = edges(times, signals["CK"], level, True)
+    pumps = edges(times, signals["PUMP"], level, True)
+    counts = {name: sum(1 for when in pumps if start <= when < stop) for name, (start, stop) in windows.items()}
+
+    # the cycle after each pump must be a recharge cycle, read at its mid-cycle CK edge
+    missed = 0
+    latencies = []
+    for when in pumps:
+        before = [fall for fall in clock_falls if fall <= when]
+        after = [fall for fall in clock_falls if fall > when]
+        if not before or len(after) < 2:
+            raise LogicBenchError(f"the pump at {when * 1e9:.2f} ns has no whole cycle after it in the run")
+        latencies.append((when - before[-1], when))
+        middle = [rise for rise in clock_rises if after[0] < rise < after[1]]
+        if len(middle) != 1:
+            raise LogicBenchError(f"the cycle after the pump at {when * 1e9:.2f} ns has {len(middle)} rising CK edges")
+        recharge = (level_at(times, signals["RECH_EN"], middle[0], level) and not level_at(times, signals["RECH_ENB"], middle[0], level)
+                    and not level_at(times, signals["PUMP_EN"], middle[0], level) and not level_at(times, signals["PUMP"], middle[0], level))
+        missed += not recharge
+
+    # in reset every mid-cycle edge must see the reset on, the recharge closed and the pump open
+    faults = 0
+    for name in ("reset", "reset_again"):
+        start, stop = windows[name]
+        for rise in (rise for rise in clock_rises if start < rise < stop):
+            faults += not (level_at(times, signals["RST"], rise, level) and level_at(times, signals["RECH_EN"], rise, level)
+                           and not level_at(times, signals["RECH_ENB"], rise, level)
+                           and not level_at(times, signals["PUMP_EN"], rise, level))
+
+    gaps = nonoverlaps(times, signals, level)
+    if not latencies:
+        raise LogicBenchError("no pump was seen, so no latency can be measured")
+    if not gaps:
+        raise LogicBenchError("the pump drive never closed, so no non-overlap can be measured")
+    least = min(gaps, key=lambda gap: (gap[0], gap[2]))
+    worst = max(latencies, key=lambda pair: (pair[0], -pair[1]))
+    return {"counts": counts, "missed": missed, "reset_faults": faults, "nonoverlap": least[0], "nonoverlap_edge": least[1],
+            "latency": worst[0]}
+
+
+def nonoverlaps(times, signals, level):
+    """(gap, kind, time) for every edge pair around every pump drive pulse; a negative gap is an overlap."""
+    gaps = []
+    recharge_low = intervals(times, signals["RECH_EN"], level, False)
+    recharge_bar_high = intervals(times, signals["RECH_ENB"], level, True)
+    for start, stop in intervals(times, signals["PUMP_EN"], level, True):
+        if stop >= times[-1]:
+            continue
+        for name, opened in (("RECH_EN", recharge_low), ("RECH_ENB", recharge_bar_high)):
+            around = [pair for pair in opened if pair[0] < stop and pair[1] > start]
+            if len(around) != 1:
+                # the recharge drive never opened, or opened twice, during this pump pulse
+                gaps.append((-(stop - start), f"{name} around PUMP_EN", start))
+                continue
+            opened_at, closed_at = around[0]
+            gaps.append((start - opened_at, f"{name} open to PUMP_EN closed", start))
+            gaps.append((closed_at - stop, f"PUMP_EN open to {name} closed", stop))
+    return gaps
+
+
+def deviation(measured, predicted):
+    if not predicted:
+        raise LogicBenchError("a prediction is zero")
+    return 100 * abs(measured - predicted) / abs(predicted)
+
+
+def figures(runs, measured, section, corner):
+    prediction = section["corners"].get(corner)
+    if prediction is None:
+        raise LogicBenchError(f"the sizing has no logic prediction for corner {corner!r}")
+    windows = runs["windows"]
+    start, stop = windows["steady"]
+    period_count = round((stop - start) / section["period"])
+    if period_count < 2 or period_count % 2:
+        raise LogicBenchError(f"the steady window holds {period_count} cycles, not an even number")
+    counts = measured["counts"]
+    return {
+        "pumps_per_two_cycles": counts["steady"] / (period_count / 2),
+        "missed_recharges": measured["missed"],
+        "single_pumps": counts["single"],
+        "reset_pumps": counts["reset"] + counts["reset_again"],
+        "reset_faults": measured["reset_faults"],
+        "nonoverlap_ns": 1e9 * measured["nonoverlap"],
+        "nonoverlap_pred_dev_pct": deviation(measured["nonoverlap"], prediction["nonoverlap_least"]),
+        "latency_ns": 1e9 * measured["latency"],
+        "latency_pred_dev_pct": deviation(measured["latency"], prediction["latency"]),
+        "cpu_seconds": runs["cpu"],
+    }
+
+
+def report(folder, sizing, corner, vdd):
+    folder = Path(folder)
+    log = folder / "run.log"
+    if not log.is_file():
+        raise LogicBenchError(f"{log} does not exist")
+    runs = parse(log.read_text(errors="replace"))
+    if "logic" not in sizing:
+        raise LogicBenchError("the sizing has no logic section; run the sizing again")
+    section = {**sizing["logic"], "period": 1 / sizing["clock_frequency"]}
+    times, signals = read_waveforms(folder / "logic.txt")
+    measured = measure(times, signals, runs["windows"], vdd)
+    values = figures(runs, measured, section, corner)
+    return values, measured["nonoverlap_edge"]
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", ".")
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    try:
+        vdd = float(os.environ.get("SIGNOFF_VDD", "3.3"))
+        if not math.isfinite(vdd) or vdd <= 0:
+            raise ValueError(f"SIGNOFF_VDD is {vdd}")
+        values, edge = report(folder, sizing_module.load(os.environ.get("ARUSLOPE_SIZING", "build/sizing.json")), corner, vdd)
+    except (LogicBenchError, sizing_module.SizingError, ValueError) as error:
+        print(f"logic bench refused: {error}", file=sys.stderr)
+        return 1
+    print(f"least non-overlap: {edge}")
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
