@@ -41,7 +41,11 @@ class Choices:
     latch_pmos: tuple = (1.0e-6, 0.4e-6)
     # clock edge of the comparator bench, 0 to 100 %
     clock_edge: float = 0.5e-9
-    wiring: float = 1e-15
+    # Wiring on each inner node, and from the INP gate line to the pair's drains, which adds to the
+    # kickback. The first extraction of aru_comp gave 4.9 to 8.6 fF on the inner nodes and 0.55 fF from
+    # INP to P and Q together.
+    wiring: float = 5e-15
+    input_coupling: float = 0.55e-15
     # time the flip-flop of the pump logic needs before the falling edge that samples COMP
     setup: float = 2e-9
 
@@ -287,6 +291,7 @@ class Corner:
             middle = 0.5 * (first + second)
             point = timing.bias(nmos, pair["l"], self.common - low, middle - low, low)
             charge += (point["cgd"] + point["cgdol"]) * width * (first - second)
+        charge += self.choices.input_coupling * (self.vdd - low)
         return charge, high
 
     def supply_charge(self, period):

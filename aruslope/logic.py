@@ -31,9 +31,10 @@ class Choices:
     nonoverlap_margin: float = 0.25
     chain_lengths: tuple = (1e-6, 1.5e-6, 2e-6, 2.5e-6, 3e-6, 3.5e-6, 4e-6, 4.5e-6, 5e-6)
     chain_stages: tuple = (2, 4)
-    # wiring on a net inside the cell, and on a pin that runs to the pump, the integrator or the counters
-    wiring: float = 1e-15
-    pin_wiring: float = 5e-15
+    # Wiring on a net inside the cell, and on a pin that runs to the pump, the integrator or the counters.
+    # The first extraction of aru_logic gave 5 to 13 fF on a net between gates and up to 16 fF on a pin.
+    wiring: float = 8e-15
+    pin_wiring: float = 12e-15
     # counter input on PUMP, outside the channel
     pump_pin_load: float = 20e-15
 

@@ -238,10 +238,11 @@ class Generator:
     def role_of(self, device):
         return device.name.lower().removeprefix("x")
 
-    def tile(self, device, x, y, flip=False, role=None, name=None):
+    def tile(self, device, x, y, flip=False, role=None, name=None, bare=()):
         """One transistor with its source and drain landed on router nodes (x, y) and (x + 2 grid, y), and its gate
         contacted above the channel and landed on the node row above, at x + grid. A flipped tile has its drain
-        on the right. The pads are kept under name, by default the device's."""
+        on the right. A side named in bare ("drain" or "source") gets its Metal1 but no landing. The pads are kept
+        under name, by default the device's."""
         cell = self.transistor_cell(device)
         strips = shapes_of(cell, self.layer("Metal1"))
         strips = sorted({(box.left, box.right): box for box in strips}.values(), key=lambda box: box.left)
@@ -263,7 +264,8 @@ class Generator:
         for box, (net, side), via_x in zip(strips, sides, (x, x + 2 * grid)):
             self.block("Metal1", box, net)
             self.draw("Metal1", db.Box(min(box.left, via_x - 145), y - 145, max(box.right, via_x + 145), y0 + 60), net)
-            pads[side] = self.landing(net, via_x, y)
+            if side not in bare:
+                pads[side] = self.landing(net, via_x, y)
 
         # gate contact, as wide as the spacing to the source and drain strips allows
         top = y0 + channel
