@@ -25,8 +25,12 @@ First review of the plan
      - high
      - The edge that ends RECHARGE samples the comparator and goes straight to PUMP, so overload pumps at
        ``f_CK / 2``.
-     - Not covered yet. The overload bench and ``aru_logic`` (build steps 3 and 4) will cover it through the
-       rows ``overload_rate`` and ``forced_recharge``, both open in ``signoff/pending``.
+     - The logic part is covered by the ``logic`` bench on ``aru_logic`` with the decision held high: exactly
+       one pump per two cycles and a recharge after every pump at every corner (rows ``logic_pump_rate`` and
+       ``logic_recharge``, ``doc/logic.rst``, sign-off run on commit 73f5310), and the planted fault
+       ``forced_recharge_dropped``, which takes the pump state out of the flip-flop's input, must fail
+       ``logic_pump_rate``. The channel part waits for the overload bench, rows ``overload_rate`` and
+       ``forced_recharge``, open in ``signoff/pending``.
    * - R2
      - A 40 uS ``gm1`` from 1 uA per input device needs a gm/ID of 40, above the weak-inversion limit. With
        the real 18 to 21 the input sits 6 to 7 mV off ``VINTREF`` during a 200 nA ramp, and the conversion
@@ -62,7 +66,10 @@ First review of the plan
      - medium
      - The start-up bench releases ``RSTN`` half a period after a ``CK`` edge with an input that puts the
        crossing in mid-period.
-     - Not covered yet. The startup bench (build step 3), row ``first_pump_prediction``.
+     - The logic part is in place: the first pump comes on the falling ``CK`` edge after the comparator's
+       rising edge plus the clock-to-``PUMP`` latency, which is predicted at every corner and held within
+       20 % by the ``logic`` bench (row ``latency_prediction``, ``doc/logic.rst``, sign-off run on commit
+       73f5310). The start-up bench (build step 3) is not built yet, row ``first_pump_prediction``.
    * - R6
      - The slew prediction was held against a case in which nothing slews.
      - medium

@@ -1,6 +1,6 @@
 # aruslope
 
-aruslope turns a detector group's specification into a sized, trimmed and laid-out current-input channel for direct-conversion X-ray sensors, on the IHP SG13G2 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos, cap_cmim, rppd). The channel is the charge-balancing integrator of the counting-and-integrating pixel (*Counting and Integrating Microelectronics Development for Direct Conversion X-ray Imaging*, section 4.3). The cells built through the whole flow so far are the packet pump `aru_pump` with its 5-bit binary trim, the OTA `aru_ota` and the integrator `aru_integrator`.
+aruslope turns a detector group's specification into a sized, trimmed and laid-out current-input channel for direct-conversion X-ray sensors, on the IHP SG13G2 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos, cap_cmim, rppd). The channel is the charge-balancing integrator of the counting-and-integrating pixel (*Counting and Integrating Microelectronics Development for Direct Conversion X-ray Imaging*, section 4.3). The cells built through the whole flow so far are the packet pump `aru_pump` with its 5-bit binary trim, the OTA `aru_ota`, the integrator `aru_integrator`, the comparator `aru_comp` and the pump logic `aru_logic`.
 
 ## Set-up
 
@@ -38,4 +38,4 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. While rows
 | `tests/` | unit tests, test inputs in `tests/cases/`, planted faults in `tests/faults/`, and the listed misses |
 | `doc/` | design notes, the design review table and measured run times |
 
-The build steps are `python -m aruslope gmid`, `sizing`, `netlist`, `benches` and `layout`, each reading the previous step's output from `build/`. The first sweeps the hv devices into gm/ID tables at every corner (`doc/gmid.rst`), from which the sizing takes the switch conductances of the pump. Once they are built, `.venv/bin/python -m aruslope gmid-max` prints the largest gm/ID of the hv PMOS at 1 uA per device at tt and `ss_hot`.
+The build steps are `python -m aruslope gmid`, `sizing`, `netlist`, `benches` and `layout`, each reading the previous step's output from `build/`. The first sweeps the hv devices into gm/ID tables at every corner (`doc/gmid.rst`), from which the sizing takes the switch conductances of the pump, the OTA's operating point, and the currents and capacitances of the comparator and the logic gates (`doc/comparator.rst`, `doc/logic.rst`). Once they are built, `.venv/bin/python -m aruslope gmid-max` prints the largest gm/ID of the hv PMOS at 1 uA per device at tt and `ss_hot`.
