@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import benches, cputime, sizing as sizing_module
+from . import benches, cputime, sizing as sizing_module, waveforms
 
 TRIAL = re.compile(r"^comparator_trial vdiff=(\S+) comp=(\S+) supply=(\S+)\s*$")
 OFFSET = re.compile(r"^comparator_offset vdiff=(\S+)\s*$")
@@ -78,52 +78,31 @@ def replay(trials, span):
 
 def read_waveforms(path):
     """Time, CK, COMP and the two charge meters from the columns that wrdata writes."""
-    path = Path(path)
-    if not path.is_file():
-        raise ComparatorBenchError(f"{path} does not exist")
     try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise ComparatorBenchError(f"{path} is garbled ({error})") from None
-    if data.shape[0] < 10 or data.shape[1] != 8:
-        raise ComparatorBenchError(f"{path} holds {data.shape[0]} rows of {data.shape[1]} columns, not four time and value pairs")
-    times = data[:, 0]
-    if any(not np.array_equal(times, data[:, column]) for column in (2, 4, 6)) or np.any(np.diff(times) <= 0):
-        raise ComparatorBenchError(f"{path} does not hold one rising time axis")
-    if not np.all(np.isfinite(data)):
-        raise ComparatorBenchError(f"{path} holds values that are not finite")
-    return times, data[:, 1], data[:, 3], data[:, 5] * METER, data[:, 7] * METER
+        times, (clock, comp, kick, supply) = waveforms.read(path, 4)
+    except waveforms.WaveformError as error:
+        raise ComparatorBenchError(str(error)) from None
+    return times, clock, comp, kick * METER, supply * METER
 
 
-def crossings(times, values, level, start, stop, rising):
-    """Times in [start, stop] where values cross level in the given direction, interpolated."""
-    found = []
-    inside = np.nonzero((times >= start) & (times <= stop))[0]
-    for index in inside[:-1]:
-        first, second = values[index], values[index + 1]
-        if (first < level <= second) if rising else (first > level >= second):
-            found.append(times[index] + (level - first) * (times[index + 1] - times[index]) / (second - first))
-    return found
-
-
-def measure(waveforms, period, vdd, cycles, skipped):
+def measure(traces, period, vdd, cycles, skipped):
     """Decision times, kickback per decision and mean supply current over the measured cycles.
 
     Even cycles decide high and odd ones low; a cycle whose COMP does not move the expected way is refused.
     """
-    times, clock, comp, kick, supply = waveforms
+    times, clock, comp, kick, supply = traces
     if times[-1] < cycles * period * (1 - 1e-6):
         raise ComparatorBenchError(f"the run ends at {times[-1] * 1e9:.1f} ns, before its {cycles} cycles")
     level = vdd / 2
     decisions, kicks = [], []
     for cycle in range(skipped, cycles):
         start = cycle * period
-        edges = crossings(times, clock, level, start, start + period, True)
-        falls = crossings(times, clock, level, start + period / 2, start + 1.25 * period, False)
+        edges = waveforms.crossings(times, clock, level, True, start, start + period)
+        falls = waveforms.crossings(times, clock, level, False, start + period / 2, start + 1.25 * period)
         if len(edges) != 1 or len(falls) != 1:
             raise ComparatorBenchError(f"cycle {cycle} has {len(edges)} rising and {len(falls)} falling CK edges, not one each")
         expected_high = cycle % 2 == 0
-        moves = crossings(times, comp, level, edges[0], falls[0], expected_high)
+        moves = waveforms.crossings(times, comp, level, expected_high, edges[0], falls[0])
         if not moves:
             raise ComparatorBenchError(f"COMP did not go {'high' if expected_high else 'low'} after the CK edge of cycle {cycle}")
         decisions.append((moves[0] - edges[0], cycle))
@@ -136,9 +115,10 @@ def measure(waveforms, period, vdd, cycles, skipped):
 
 
 def deviation(measured, predicted):
-    if not predicted:
-        raise ComparatorBenchError("a prediction is zero")
-    return 100 * abs(measured - predicted) / abs(predicted)
+    try:
+        return waveforms.deviation(measured, predicted)
+    except waveforms.WaveformError as error:
+        raise ComparatorBenchError(str(error)) from None
 
 
 def figures(runs, measured, section, corner, period):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cputime, sizing as sizing_module
+from . import cputime, sizing as sizing_module, waveforms
 
 WINDOW = re.compile(r"^logic_window name=(\w+) start=(\S+) stop=(\S+)\s*$")
 WINDOWS = ("reset", "steady", "single", "reset_again")
@@ -57,40 +57,17 @@ def parse(text):
 
 def read_waveforms(path):
     """Time and each signal from the columns that wrdata writes."""
-    path = Path(path)
-    if not path.is_file():
-        raise LogicBenchError(f"{path} does not exist")
     try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise LogicBenchError(f"{path} is garbled ({error})") from None
-    if data.shape[0] < 10 or data.shape[1] != 2 * len(SIGNALS):
-        raise LogicBenchError(f"{path} holds {data.shape[0]} rows of {data.shape[1]} columns, not {len(SIGNALS)} time and value pairs")
-    times = data[:, 0]
-    if any(not np.array_equal(times, data[:, 2 * index]) for index in range(1, len(SIGNALS))) or np.any(np.diff(times) <= 0):
-        raise LogicBenchError(f"{path} does not hold one rising time axis")
-    if not np.all(np.isfinite(data)):
-        raise LogicBenchError(f"{path} holds values that are not finite")
-    return times, {name: data[:, 2 * index + 1] for index, name in enumerate(SIGNALS)}
-
-
-def edges(times, values, level, rising):
-    """Times where values cross level in the given direction, interpolated."""
-    above = values >= level
-    found = np.nonzero(above[1:] != above[:-1])[0]
-    result = []
-    for index in found:
-        if bool(above[index + 1]) != rising:
-            continue
-        first, second = values[index], values[index + 1]
-        result.append(float(times[index] + (level - first) * (times[index + 1] - times[index]) / (second - first)))
-    return result
+        times, values = waveforms.read(path, len(SIGNALS))
+    except waveforms.WaveformError as error:
+        raise LogicBenchError(str(error)) from None
+    return times, dict(zip(SIGNALS, values))
 
 
 def intervals(times, values, level, high):
     """(start, stop) of every stretch where values are above level (high) or below it."""
-    starts = edges(times, values, level, high)
-    stops = edges(times, values, level, not high)
+    starts = waveforms.crossings(times, values, level, high)
+    stops = waveforms.crossings(times, values, level, not high)
     first_level = values[0] >= level
     if first_level == high:
         starts = [float(times[0])] + starts
@@ -108,9 +85,9 @@ def level_at(times, values, when, level):
 def measure(times, signals, windows, vdd):
     """Pump counts per window, missed recharges, reset faults, the least non-overlap and the worst latency."""
     level = vdd / 2
-    clock_falls = edges(times, signals["CK"], level, False)
-    clock_rises = edges(times, signals["CK"], level, True)
-    pumps = edges(times, signals["PUMP"], level, True)
+    clock_falls = waveforms.crossings(times, signals["CK"], level, False)
+    clock_rises = waveforms.crossings(times, signals["CK"], level, True)
+    pumps = waveforms.crossings(times, signals["PUMP"], level, True)
     counts = {name: sum(1 for when in pumps if start <= when < stop) for name, (start, stop) in windows.items()}
 
     # the cycle after each pump must be a recharge cycle, read at its mid-cycle CK edge
@@ -170,9 +147,10 @@ def nonoverlaps(times, signals, level):
 
 
 def deviation(measured, predicted):
-    if not predicted:
-        raise LogicBenchError("a prediction is zero")
-    return 100 * abs(measured - predicted) / abs(predicted)
+    try:
+        return waveforms.deviation(measured, predicted)
+    except waveforms.WaveformError as error:
+        raise LogicBenchError(str(error)) from None
 
 
 def figures(runs, measured, section, corner):
