@@ -5,7 +5,7 @@ import klayout.db as db
 from . import schematic
 from .cell import (GUARD_CLEARANCE, NMOS, NTAP, PIN_PITCH, PMOS, TAP, WELL_MARGIN, Corridor, Generator, LayoutError,
                    read_roles)
-from .ota import Ota, number, same, whole
+from .ota import Ota, device_section, same
 
 CELL = "aru_comp"
 TAIL = "tail"
@@ -26,22 +26,7 @@ OXIDE_MARGIN = 300
 
 def comparator_section(sizing):
     """The comparator section of the sizing, checked for the fields the layout reads."""
-    if not isinstance(sizing, dict) or not isinstance(sizing.get("comparator"), dict):
-        raise LayoutError("the sizing has no comparator section; run the sizing first")
-    devices = sizing["comparator"].get("devices")
-    if not isinstance(devices, dict) or not devices:
-        raise LayoutError("the sizing's comparator section lists no devices")
-    for name, part in devices.items():
-        if not isinstance(part, dict) or not isinstance(part.get("role"), str) or not part["role"]:
-            raise LayoutError(f"sizing device {name} has no role")
-        if part.get("model") not in (NMOS, PMOS):
-            raise LayoutError(f"sizing device {name} is a {part.get('model')!r}, not an hv transistor")
-        for key in ("w", "l"):
-            if not number(part.get(key)) or part[key] <= 0:
-                raise LayoutError(f"sizing device {name} has {key} = {part.get(key)!r}, not a positive length")
-        if not whole(part.get("m")) or part["m"] < 1:
-            raise LayoutError(f"sizing device {name} has m = {part.get('m')!r}, not a positive whole number")
-    return sizing["comparator"]
+    return device_section(sizing, "comparator")
 
 
 class Comparator(Generator):

@@ -31,24 +31,30 @@ LANDING = 700            # Metal4 and Metal3 landing of a bottom plate
 OXIDE_MARGIN = 300
 
 
-def integrator_section(sizing):
-    """The integrator section of the sizing, checked for the fields the layout reads."""
-    if not isinstance(sizing, dict) or not isinstance(sizing.get("integrator"), dict):
-        raise LayoutError("the sizing has no integrator section; run the sizing first")
-    section = sizing["integrator"]
+def device_section(sizing, name):
+    """A cell's section of the sizing, with its devices checked for the fields the layout reads."""
+    if not isinstance(sizing, dict) or not isinstance(sizing.get(name), dict):
+        raise LayoutError(f"the sizing has no {name} section; run the sizing first")
+    section = sizing[name]
     devices = section.get("devices")
     if not isinstance(devices, dict) or not devices:
-        raise LayoutError("the sizing's integrator section lists no devices")
-    for name, part in devices.items():
+        raise LayoutError(f"the sizing's {name} section lists no devices")
+    for device, part in devices.items():
         if not isinstance(part, dict) or not isinstance(part.get("role"), str) or not part["role"]:
-            raise LayoutError(f"sizing device {name} has no role")
+            raise LayoutError(f"sizing device {device} has no role")
         if part.get("model") not in (NMOS, PMOS):
-            raise LayoutError(f"sizing device {name} is a {part.get('model')!r}, not an hv transistor")
+            raise LayoutError(f"sizing device {device} is a {part.get('model')!r}, not an hv transistor")
         for key in ("w", "l"):
             if not number(part.get(key)) or part[key] <= 0:
-                raise LayoutError(f"sizing device {name} has {key} = {part.get(key)!r}, not a positive length")
+                raise LayoutError(f"sizing device {device} has {key} = {part.get(key)!r}, not a positive length")
         if not whole(part.get("m")) or part["m"] < 1:
-            raise LayoutError(f"sizing device {name} has m = {part.get('m')!r}, not a positive whole number")
+            raise LayoutError(f"sizing device {device} has m = {part.get('m')!r}, not a positive whole number")
+    return section
+
+
+def integrator_section(sizing):
+    """The integrator section of the sizing, checked for the fields the layout reads."""
+    section = device_section(sizing, "integrator")
     compensation = section.get("compensation")
     if not isinstance(compensation, dict):
         raise LayoutError("the sizing's integrator section has no compensation")
