@@ -196,11 +196,65 @@ The sign-off run on commit 73f5310 (``signoff run signoff/channel.toml``, extrac
 
 The 30 Monte Carlo samples at tt in the same run gave offsets from -32.1 to 16.4 mV, with a mean of
 -9.7 mV and a sigma of 12.8 mV. The largest is 37 % of the 86.9 mV limit, so the row
-``comparator_offset`` is met. The mean is a systematic offset of the layout: the pair's common source
-couples 1.14 fF to P and 0.25 fF to Q, and it falls by about 0.6 V when the tail turns on. The spread is
-0.79 of the predicted sigma, just outside the band of 0.8 to 1.2, where the schematic with the same seeds
-gave 0.995. Thirty samples give a sigma to about 13 % (one standard error), and the cause of the lower
-spread on the layout is not found, so ``comparator_offset_prediction`` stays in ``signoff/pending``.
+``comparator_offset`` is met. The spread is 0.79 of the predicted sigma, just outside the band of 0.8 to 1.2, where the schematic with
+the same seeds gave 0.995. Thirty samples give a sigma to about 13 % (one standard error), so the extracted
+deck was also run outside sign-off with seeds 31 to 84, which gave 12.1 mV, and with seeds 31 to 50 and
+mismatch in the pair alone, which gave 14.3 mV on the extracted cell and 16.8 mV on the schematic. The
+layout splits each side of the pair into two instances, each with its own width and length draw, which
+explains about 1.5 % of the difference. The rest is not explained, and ``comparator_offset_prediction``
+stays in ``signoff/pending``.
+
+Analog current
+--------------
+
+The sign-off run on commit 73f5310 measured the OTA's supply current in the loop-gain bench (recharge
+state) and the comparator's in its own bench, both on the extracted cells. What is left of the 10 uA
+analog row goes to the channel's wiring and the margin; the bias branch is inside the OTA's figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - OTA and bias
+     - comparator
+     - together
+     - left of 10 uA
+   * - tt
+     - 5.70 uA
+     - 2.71 uA
+     - 8.41 uA
+     - 1.59 uA
+   * - ss_hot
+     - 5.64 uA
+     - 2.24 uA
+     - 7.88 uA
+     - 2.12 uA
+   * - ff_cold
+     - 5.77 uA
+     - 3.32 uA
+     - 9.09 uA
+     - 0.91 uA
+
+Systematic offset of the layout
+-------------------------------
+
+The mean offset on the extracted cell, -7.8 to -12.4 mV over the corners, comes from parasitic capacitance
+that is not mirrored about the pair. The pair's common source couples 1.14 fF to P and 0.25 fF to Q, and it
+falls by about 0.6 V when the tail turns on. Editing single capacitors of the extracted netlist at tt moved
+the offset by 26 to 29 mV per fF on P (to a static net or to S), 30 mV per fF from P to XB, 54 mV per fF
+from P to CK and 17 mV per fF on X. On the schematic 1 fF on P moved it by 62 mV. P carries only about 6 fF
+and the pair works at a gm/ID of 3.4, so a fraction of a femtofarad matters. Other route orders of the
+same placement gave offsets from -23 to +51 mV, and a source strap drawn by the generator made it -22 mV,
+because the source imbalance had been cancelling others. A current-limited tail (0.5 um by 2 to 10 um)
+lowered the sensitivity to 23 to 40 mV per fF on the schematic, at the cost of a slower decision and more
+supply current, and was not taken.
+
+The offset row is met with the systematic part, which is well inside the 86.9 mV limit. It matters for the
+start-up of the channel: at 100 nA ``OUT`` ramps at about 18 mV/us, so 10 mV of threshold error moves the
+first pump after a reset by five clock periods. Before the start-up bench, the core of ``aru_comp`` (S, P,
+Q, X, Y and their crossings) must be drawn mirrored by the generator, with the pair as a cross-quad in place
+of the single A B B A row, whose P and Q drains cannot be mirror images, or the start-up prediction must
+take the extracted offset.
 
 The extracted decision is 2.2 ns at tt, 4 % of the 50 ns that the logic leaves it. The offset search
 first read the first decision after the operating point, where the common source starts from its DC

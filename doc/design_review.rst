@@ -278,4 +278,31 @@ switch scheme of ``aru_pump`` was changed.
        pad lies wholly under the top plate landing.
      - The extracted ``RECH_EN`` coupling is 0.30 fF again, and the packet rows of the default design and of
        the copies at 2, 16 and 25 MHz on their extracted layouts (pump notes).
+   * - P13
+     - In the first comparator trial the latch outputs X and Y drove the output latch's NAND gates directly.
+       The gate capacitance that each side saw depended on the last decision, and at 10 mV of overdrive the
+       comparator decided the same way in every cycle.
+     - high
+     - Two inverters buffer X and Y into a NOR latch. Both inverter outputs are low while X and Y are
+       precharged, so each side sees the same load whatever the last decision.
+     - The comparator bench, whose decisions at 1 mV of overdrive must toggle in every measured cycle at every
+       corner and in every sample (comparator notes).
+   * - P14
+     - The comparator bench's offset search read the first decision after the operating point, where the
+       pair's common source starts from its DC level (0.95 V at tt) rather than the 0.64 V that a decision
+       leaves. On the extracted cell the trip point moved by more than 1 mV between the two, and the
+       decisions at 1 mV of overdrive stopped toggling.
+     - medium
+     - Every trial of the search runs two cycles and reads the second decision.
+     - The comparator bench on the extracted cell at three corners and 30 samples (comparator notes).
+   * - P15
+     - The extracted ``aru_comp`` has a systematic offset of -7.8 to -12.4 mV, from parasitic capacitance
+       that is not mirrored about the pair (the common source couples 1.14 fF to P and 0.25 fF to Q). The
+       offset moves 26 to 54 mV per fF of imbalance on P, and other route orders gave -23 to +51 mV.
+     - medium
+     - Not fixed. It is inside the offset limit, but it moves the first pump after a reset by several clock
+       periods at 100 nA. The core of the comparator must be drawn mirrored by the generator before the
+       start-up bench.
+     - Open: the start-up bench and row ``first_pump_prediction`` (comparator notes, Systematic offset of
+       the layout).
 
