@@ -204,6 +204,46 @@ layout splits each side of the pair into two instances, each with its own width 
 explains about 1.5 % of the difference. The rest is not explained, and ``comparator_offset_prediction``
 stays in ``signoff/pending``.
 
+Crossing corners
+----------------
+
+The comparator deck of the sign-off run was run once outside CI at the six crossing corners of the plan, on
+the extracted cell of commit 532e750, with the crossing's models, temperature and supply in place of tt's.
+Every decision at 1 mV of overdrive toggled. The predictions exist only at the sign-off corners, so only
+the measured figures are given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - offset
+     - decision
+     - ``AVDD`` current
+   * - slow and cold (ss, 2.97 V, -20 C)
+     - -10.5 mV
+     - 2.34 ns
+     - 2.15 uA
+   * - fast and hot at low supply (ff, 2.97 V, 85 C)
+     - -13.0 mV
+     - 2.18 ns
+     - 2.50 uA
+   * - slow transistors, fast passives (ss, 3.3 V, 27 C)
+     - -9.9 mV
+     - 2.66 ns
+     - 2.57 uA
+   * - fast transistors, slow passives (ff, 3.3 V, 27 C)
+     - -9.6 mV
+     - 1.86 ns
+     - 2.87 uA
+   * - skewed sf (3.3 V, 27 C)
+     - -9.1 mV
+     - 2.29 ns
+     - 2.71 uA
+   * - skewed fs (3.3 V, 27 C)
+     - -10.8 mV
+     - 2.13 ns
+     - 2.72 uA
+
 Analog current
 --------------
 

@@ -292,6 +292,40 @@ the prediction leaves out) lowers the margin by 4 to 8 degrees against the schem
 the 6 degrees of design margin above the row were kept for. The OTA drew 5.70 uA at tt, 5.64 uA at
 ``ss_hot`` and 5.77 uA at ``ff_cold``, within 0.9 % of the prediction.
 
+Crossing corners
+----------------
+
+The loop-gain deck of the sign-off run was run once outside CI at the six crossing corners of the plan, on
+the extracted cells of commit 532e750, at both detector capacitances. The sizing predicts only at the
+sign-off corners, so only the measured margins are given: the worse integrating state, and the reset state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - 0.1 pF: integrating, reset
+     - 0.5 pF: integrating, reset
+   * - slow and cold (ss, 2.97 V, -20 C)
+     - 76.9, 75.8 degrees
+     - 73.0, 70.6 degrees
+   * - fast and hot at low supply (ff, 2.97 V, 85 C)
+     - 83.6, 87.7 degrees
+     - 72.2, 71.0 degrees
+   * - slow transistors, fast passives (ss, 3.3 V, 27 C)
+     - 78.7, 82.2 degrees
+     - 67.7, 65.7 degrees
+   * - fast transistors, slow passives (ff, 3.3 V, 27 C)
+     - 75.5, 74.5 degrees
+     - 76.6, 73.9 degrees
+   * - skewed sf (3.3 V, 27 C)
+     - 82.2, 83.1 degrees
+     - 73.0, 71.1 degrees
+   * - skewed fs (3.3 V, 27 C)
+     - 82.8, 83.7 degrees
+     - 73.6, 71.7 degrees
+
+The least margin, 65.7 degrees in reset with 0.5 pF, is at slow transistors with fast passives.
+
 Processor time
 --------------
 

@@ -244,6 +244,11 @@ the single decision, none in reset and no reset sample with a drive in the wrong
      - 0.76 ns (0.81 ns, 5.1 %)
      - 14 s
 
+The logic deck of the sign-off run was also run once outside CI at the six crossing corners of the plan, on
+the extracted cell of commit 532e750. Every crossing gave one pump per two cycles, no missed recharge, one
+pump from the single decision and none in reset. The least non-overlap was 3.63 ns (fast transistors with
+slow passives) to 4.91 ns (fast and hot at low supply), and the latency 0.91 to 1.21 ns.
+
 Before the wiring allowances were raised, the schematic (``signoff sim ... --schematic`` on commit 071253c,
 with a chain of four 2.5 um inverters) gave non-overlaps 20 to 25 % longer than predicted and latencies
 0.4 to 12.9 % shorter. On the extracted cell the wiring makes up the difference for the chain, whose

@@ -347,6 +347,53 @@ unit, against the sizing's 0.248 fF. The trim groups come to 0.250 (bit 4), 0.26
 (bit 2) and 0.230 fF (bit 1) per unit. The single unit of bit 0 gets 0.284 fF, because its wiring
 leaves from the middle of the array.
 
+Crossing corners
+----------------
+
+The packet deck of the sign-off run was run once outside CI at the six crossing corners of the plan, on the
+extracted pump of commit 532e750, with the crossing's models, temperature and supply in place of tt's. The
+prediction taken is the sign-off corner's with the same cap corner (``ff_cold`` for bcs, ``ss_hot`` for
+wcs, tt otherwise), since the sizing predicts only at the sign-off corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - code (predicted)
+     - trimmed packet against target
+     - against prediction
+     - worst trim step
+   * - slow and cold (ss, 2.97 V, -20 C)
+     - 16 (15)
+     - 0.13 %
+     - 0.91 %
+     - 4.4 %
+   * - fast and hot at low supply (ff, 2.97 V, 85 C)
+     - 16 (15)
+     - 0.19 %
+     - 0.85 %
+     - 4.4 %
+   * - slow transistors, fast passives (ss, 3.3 V, 27 C)
+     - 27 (26)
+     - 0.21 %
+     - 1.00 %
+     - 4.8 %
+   * - fast transistors, slow passives (ff, 3.3 V, 27 C)
+     - 6 (5)
+     - 0.31 %
+     - 1.02 %
+     - 4.5 %
+   * - skewed sf (3.3 V, 27 C)
+     - 16 (15)
+     - 0.07 %
+     - 0.96 %
+     - 5.2 %
+   * - skewed fs (3.3 V, 27 C)
+     - 16 (15)
+     - 0.10 %
+     - 0.94 %
+     - 4.7 %
+
 Processor time
 --------------
 
