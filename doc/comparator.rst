@@ -196,13 +196,18 @@ The sign-off run on commit 73f5310 (``signoff run signoff/channel.toml``, extrac
 
 The 30 Monte Carlo samples at tt in the same run gave offsets from -32.1 to 16.4 mV, with a mean of
 -9.7 mV and a sigma of 12.8 mV. The largest is 37 % of the 86.9 mV limit, so the row
-``comparator_offset`` is met. The spread is 0.79 of the predicted sigma, just outside the band of 0.8 to 1.2, where the schematic with
-the same seeds gave 0.995. Thirty samples give a sigma to about 13 % (one standard error), so the extracted
-deck was also run outside sign-off with seeds 31 to 84, which gave 12.1 mV, and with seeds 31 to 50 and
-mismatch in the pair alone, which gave 14.3 mV on the extracted cell and 16.8 mV on the schematic. The
-layout splits each side of the pair into two instances, each with its own width and length draw, which
-explains about 1.5 % of the difference. The rest is not explained, and ``comparator_offset_prediction``
-stays in ``signoff/pending``.
+``comparator_offset`` is met. The spread is 0.79 of the predicted sigma, just outside the band of 0.8 to
+1.2, where the schematic with the same seeds gave 0.995. Thirty samples give a sigma to about 13 % (one
+standard error), so the extracted deck was also run outside sign-off with seeds 31 to 84, which gave
+12.1 mV, and with seeds 31 to 50 and mismatch in the pair alone, which gave 14.3 mV on the extracted cell
+and 16.8 mV on the schematic. The layout splits each side of the pair into two instances, each with its
+own width and length draw, which explains about 1.5 % of the difference. A 10 mV shift on the gate of one
+of the four pair units moved the trip point of the extracted cell by 5.0 mV, so the pair maps one to one,
+and its threshold spread alone gives at least 14.0 mV. Over all 84 seeds the whole cell gave 12.4 mV,
+about 1.5 standard errors below that. The prediction's latch term (6.7 mV) is the likely excess: it refers
+the latch NMOS through the pair's gain up to the drop of P and Q, while the pair goes on integrating as X
+and Y fall, and longer on the extracted cell with its wiring. ``comparator_offset_prediction`` stays in
+``signoff/pending``.
 
 Crossing corners
 ----------------
