@@ -249,6 +249,12 @@ the extracted cell of commit 532e750. Every crossing gave one pump per two cycle
 pump from the single decision and none in reset. The least non-overlap was 3.63 ns (fast transistors with
 slow passives) to 4.91 ns (fast and hot at low supply), and the latency 0.91 to 1.21 ns.
 
+A probe outside CI on the extracted cell of commit de89b2b at tt dropped ``RSTN`` in the middle of a pump
+cycle. ``PUMP`` and ``PUMP_EN`` fell at once, the recharge drives closed 4.06 ns later, and the least
+non-overlap of the run stayed 3.93 ns. The probe released ``RSTN`` on a falling ``CK`` edge, and the
+flip-flop took that edge, so a release must keep clear of the falling edge by the flip-flop's recovery
+time, which is not characterised. The start-up bench releases it half a period after an edge.
+
 Before the wiring allowances were raised, the schematic (``signoff sim ... --schematic`` on commit 071253c,
 with a chain of four 2.5 um inverters) gave non-overlaps 20 to 25 % longer than predicted and latencies
 0.4 to 12.9 % shorter. On the extracted cell the wiring makes up the difference for the chain, whose
