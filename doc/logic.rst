@@ -253,7 +253,7 @@ A probe outside CI on the extracted cell of commit de89b2b at tt dropped ``RSTN`
 cycle. ``PUMP`` and ``PUMP_EN`` fell at once, the recharge drives closed 4.06 ns later, and the least
 non-overlap of the run stayed 3.93 ns. The probe released ``RSTN`` on a falling ``CK`` edge, and the
 flip-flop took that edge, so a release must keep clear of the falling edge by the flip-flop's recovery
-time, which is not characterised. The start-up bench releases it half a period after an edge.
+time, which is not characterised. The planned start-up bench releases it half a period after a ``CK`` edge.
 
 Before the wiring allowances were raised, the schematic (``signoff sim ... --schematic`` on commit 071253c,
 with a chain of four 2.5 um inverters) gave non-overlaps 20 to 25 % longer than predicted and latencies
