@@ -250,10 +250,10 @@ pump from the single decision and none in reset. The least non-overlap was 3.63 
 slow passives) to 4.91 ns (fast and hot at low supply), and the latency 0.91 to 1.21 ns.
 
 A probe outside CI on the extracted cell of commit de89b2b at tt dropped ``RSTN`` in the middle of a pump
-cycle. ``PUMP`` and ``PUMP_EN`` fell at once, the recharge drives closed 4.06 ns later, and the least non-
-overlap of the run stayed 3.93 ns. The probe released ``RSTN`` on a falling ``CK`` edge, and the flip-flop
-took that edge, so a release must keep clear of the falling edge by the flip-flop's recovery time, which is
-not characterised. The planned start-up bench releases it half a period after a ``CK`` edge.
+cycle. ``PUMP`` and ``PUMP_EN`` fell at once, the recharge drives closed 4.06 ns later, and the least
+non-overlap of the run stayed 3.93 ns. The probe released ``RSTN`` on a falling ``CK`` edge, and the
+flip-flop took that edge, so a release must keep clear of the falling edge by the flip-flop's recovery time,
+which is not characterised. The planned start-up bench releases it half a period after a ``CK`` edge.
 
 Before the wiring allowances were raised, the schematic (``signoff sim ... --schematic`` on commit 071253c,
 with a chain of four 2.5 um inverters) gave non-overlaps 20 to 25 % longer than predicted and latencies
