@@ -164,7 +164,8 @@ sources into 1 pF) integrate the current of the ``INP`` source and of the supply
 Results
 -------
 
-The sign-off run on commit 73f5310 (``signoff run signoff/channel.toml``, extracted ``aru_comp``):
+The sign-off run on commit b804b14 (``signoff run signoff/channel.toml``, extracted ``aru_comp`` as drawn
+mirrored, see Layout):
 
 .. list-table::
    :header-rows: 1
@@ -176,38 +177,46 @@ The sign-off run on commit 73f5310 (``signoff run signoff/channel.toml``, extrac
      - ``AVDD`` current (predicted)
      - processor time
    * - tt
-     - -9.9 mV
-     - 2.20 ns (2.30 ns, 4.5 %)
-     - 3.28 fC (3.94 fC, 16.8 %)
-     - 2.71 uA (2.11 uA, 28.9 %)
+     - -0.22 mV
+     - 2.42 ns (2.30 ns, 5.3 %)
+     - 3.80 fC (3.94 fC, 3.4 %)
+     - 3.03 uA (2.11 uA, 43.9 %)
      - 18 s
    * - ss_hot
-     - -12.4 mV
-     - 3.06 ns (3.14 ns, 2.6 %)
-     - 2.94 fC (3.56 fC, 17.2 %)
-     - 2.24 uA (1.82 uA, 23.3 %)
-     - 20 s
+     - -0.31 mV
+     - 3.39 ns (3.14 ns, 7.7 %)
+     - 3.43 fC (3.56 fC, 3.6 %)
+     - 2.53 uA (1.82 uA, 39.0 %)
+     - 19 s
    * - ff_cold
-     - -7.8 mV
-     - 1.64 ns (1.76 ns, 7.3 %)
-     - 3.63 fC (4.33 fC, 16.1 %)
-     - 3.32 uA (2.43 uA, 36.3 %)
-     - 16 s
+     - -0.18 mV
+     - 1.81 ns (1.76 ns, 2.4 %)
+     - 4.19 fC (4.33 fC, 3.4 %)
+     - 3.67 uA (2.43 uA, 50.9 %)
+     - 19 s
 
-The 30 Monte Carlo samples at tt in the same run gave offsets from -32.1 to 16.4 mV, with a mean of
--9.7 mV and a sigma of 12.8 mV. The largest is 37 % of the 86.9 mV limit, so the row
-``comparator_offset`` is met. The spread is 0.79 of the predicted sigma, just outside the band of 0.8 to
-1.2, where the schematic with the same seeds gave 0.995. Thirty samples give a sigma to about 13 % (one
-standard error), so the extracted deck was also run outside sign-off with seeds 31 to 84, which gave
-12.1 mV, and with seeds 31 to 50 and mismatch in the pair alone, which gave 14.3 mV on the extracted cell
-and 16.8 mV on the schematic. The layout splits each side of the pair into two instances, each with its
-own width and length draw, which explains about 1.5 % of the difference. A 10 mV shift on the gate of one
-of the four pair units moved the trip point of the extracted cell by 5.0 mV, so the pair maps one to one,
-and its threshold spread alone gives at least 14.0 mV. Over all 84 seeds the whole cell gave 12.4 mV,
-about 1.5 standard errors below that. The prediction's latch term (6.7 mV) is the likely excess: it refers
-the latch NMOS through the pair's gain up to the drop of P and Q, while the pair goes on integrating as X
-and Y fall, and longer on the extracted cell with its wiring. ``comparator_offset_prediction`` stays in
-``signoff/pending``.
+The 30 Monte Carlo samples at tt in the same run gave offsets from -26.2 to 17.7 mV, with a mean of 1.6 mV
+and a sigma of 10.2 mV. The largest is 30 % of the 86.9 mV limit, so the row ``comparator_offset`` is met.
+The spread is 0.63 of the predicted sigma, outside the band of 0.8 to 1.2, where the schematic with the same
+seeds gave 0.995, and the first layout (A B B A pair, commit 73f5310) 0.79.
+
+Thirty samples give a sigma to about 13 % (one standard error), so the first layout's extracted deck was
+also run outside sign-off with seeds 31 to 84, which gave 12.1 mV, and with seeds 31 to 50 and mismatch in
+the pair alone, which gave 14.3 mV on the extracted cell and 16.8 mV on the schematic. A 10 mV shift on the
+gate of one of its four pair units moved the trip point by 5.0 mV, so the pair maps one to one. The
+threshold shifts that seeds 1 to 30 draw for the four pair units of the first layout (read back from
+ngspice) differ from side to side with a sigma of 13.5 mV, against 14.0 mV expected, and the offsets of the
+same samples spread 12.8 mV. The pair's thresholds therefore carry nearly all of the spread, and the
+prediction's other terms are too large, chiefly its latch term (6.7 mV). That term refers the latch NMOS
+through the pair's gain up to the drop of P and Q, while the pair goes on integrating as X and Y fall, and
+longer on the extracted cell with its wiring. The mirrored layout's 10.2 mV was not taken apart this way.
+``comparator_offset_prediction`` stays in ``signoff/pending``.
+
+The decision at 1 mV of overdrive is 2.4 ns at tt, 5 % of the 50 ns that the logic leaves it. The offset
+search first read the first decision after the operating point, where the common source starts from its DC
+level of 0.95 V instead of the 0.64 V that a decision leaves. On the first layout, with its asymmetric
+coupling, this moved the trip point by more than 1 mV, and the decisions at 1 mV of overdrive did not toggle.
+Every trial now runs two cycles and reads the second decision.
 
 Crossing corners
 ----------------
@@ -252,7 +261,7 @@ the measured figures are given.
 Analog current
 --------------
 
-The sign-off run on commit 73f5310 measured the OTA's supply current in the loop-gain bench (recharge
+The sign-off run on commit b804b14 measured the OTA's supply current in the loop-gain bench (recharge
 state) and the comparator's in its own bench, both on the extracted cells. What is left of the 10 uA
 analog row goes to the channel's wiring and the margin; the bias branch is inside the OTA's figure.
 
@@ -266,46 +275,51 @@ analog row goes to the channel's wiring and the margin; the bias branch is insid
      - left of 10 uA
    * - tt
      - 5.70 uA
-     - 2.71 uA
-     - 8.41 uA
-     - 1.59 uA
+     - 3.03 uA
+     - 8.73 uA
+     - 1.27 uA
    * - ss_hot
      - 5.64 uA
-     - 2.24 uA
-     - 7.88 uA
-     - 2.12 uA
+     - 2.53 uA
+     - 8.17 uA
+     - 1.83 uA
    * - ff_cold
      - 5.77 uA
-     - 3.32 uA
-     - 9.09 uA
-     - 0.91 uA
+     - 3.67 uA
+     - 9.44 uA
+     - 0.56 uA
 
-Systematic offset of the layout
--------------------------------
+The comparator draws three to four times the plan's 1 uA, because the wiring triples the switched
+capacitance. Of its predicted charge per cycle, the buffers and the output latch, which only carry the
+decision to the logic, take nearly half (97 of 211 fC at tt, see the worked corner). Moving them to ``DVDD``, or shortening the ``COMP``
+and ``COMPB`` routes, is the first lever if the channel's own wiring leaves too little of the row.
 
-The mean offset on the extracted cell, -7.8 to -12.4 mV over the corners, comes from parasitic capacitance
-that is not mirrored about the pair. The pair's common source couples 1.14 fF to P and 0.25 fF to Q, and it
-falls by about 0.6 V when the tail turns on. Editing single capacitors of the extracted netlist at tt moved
-the offset by 26 to 29 mV per fF on P (to a static net or to S), 30 mV per fF from P to XB, 54 mV per fF
-from P to CK and 17 mV per fF on X. On the schematic 1 fF on P moved it by 62 mV. P carries only about 6 fF
-and the pair works at a gm/ID of 3.4, so a fraction of a femtofarad matters. Other route orders of the
-same placement gave offsets from -23 to +51 mV, and a source strap drawn by the generator made it -22 mV,
-because the source imbalance had been cancelling others. A current-limited tail (0.5 um by 2 to 10 um)
-lowered the sensitivity to 23 to 40 mV per fF on the schematic, at the cost of a slower decision and more
-supply current, and was not taken.
+Layout
+------
 
-The offset row is met with the systematic part, which is well inside the 86.9 mV limit. It matters for the
-start-up of the channel: at 100 nA ``OUT`` ramps at about 18 mV/us, so 10 mV of threshold error moves the
-first pump after a reset by five clock periods. Before the start-up bench, the core of ``aru_comp`` (S, P,
-Q, X, Y and their crossings) must be drawn mirrored by the generator, with the pair as a cross-quad in place
-of the single A B B A row, whose P and Q drains cannot be mirror images, or the start-up prediction must
-take the extracted offset.
+The core of ``aru_comp`` is drawn mirrored about the axis of its input pair. The pair is a cross-quad (A B
+over B A, a dummy at each end of both rows) in a p+ ring with the tail and the latch NMOS, and the PMOS
+sit in an n-well ring above. The generator draws the common source as a strap and a spine on the axis, CK
+from its pin up the axis to the tail, and every crossing of the axis (X and Y in both latch gate rows, P and
+Q between the pair's rows, INP and INM in the lower gate row, COMP and COMPB between the rings) on two Metal3
+tracks one pitch apart. The two X and Y crossings run opposite ways up. The router wires only the left
+half, with every shape and its mirror image as obstacles, and its routes are copied mirrored onto the right
+half. The cell is 18.6 um by 35.1 um (653 um2).
 
-The extracted decision is 2.2 ns at tt, 4 % of the 50 ns that the logic leaves it. The offset search
-first read the first decision after the operating point, where the common source starts from its DC
-level of 0.95 V instead of the 0.64 V that a decision leaves. On the extracted cell, with the asymmetric
-coupling above, this moved the trip point by more than 1 mV, and the decisions at 1 mV of overdrive did
-not toggle. Every trial now runs two cycles and reads the second decision.
+The first layout placed the pair as one A B B A row and left the wiring to the router. Its extracted
+offset was -9.9 mV at tt, -12.4 mV at ss_hot and -7.8 mV at ff_cold, from parasitic capacitance that was not
+mirrored about the pair: the common source coupled 1.14 fF to P and 0.25 fF to Q, and it falls by about
+0.6 V when the tail turns on. Editing single capacitors of that extracted netlist at tt moved the offset by
+26 to 29 mV per fF on P (to a static net or to S), 30 mV per fF from P to XB, 54 mV per fF from P to CK and
+17 mV per fF on X, and on the schematic 1 fF on P moved it by 62 mV. P carries only about 6 fF and the pair
+works at a gm/ID of 3.4, so a fraction of a femtofarad matters. Route orders of the same placement gave
+-23 to +51 mV, and a source strap alone made it -22 mV, because the source imbalance had been cancelling
+others. A current-limited tail (0.5 um by 2 to 10 um) lowered the sensitivity to 23 to 40 mV per fF on the
+schematic, at the cost of a slower decision and more supply current, and was not taken.
+
+The mirrored layout brings the offset to -0.18 to -0.31 mV. It costs 19 % of area (from 551 um2) and about
+12 % of supply current. The offset matters for the start-up of the channel: at 100 nA ``OUT`` ramps at
+about 18 mV/us, so 10 mV of threshold error would move the first pump after a reset by five clock periods.
 
 Results on the schematic
 ------------------------
@@ -342,13 +356,11 @@ from -32.5 to 31.9 mV with a sigma of 16.1 mV against the predicted 16.2 mV (rat
 largest is 37 % of the 86.9 mV limit.
 
 On the schematic, the supply current was predicted too low by 14 to 42 %, most at the fast corner, and on
-the extracted cell by 23 to 36 %. A run with the supply
+the mirrored extracted cell it is 39 to 51 % too low. A run with the supply
 split by device group (precharge, latch PMOS, buffers, output latch) at tt showed 40, 26, 33 and 36 fC
 per cycle against predicted 57 fC for the first two together, 23 fC and 29 fC. Three models were tried,
 each on all three corners: node charge alone (0.94 uA at tt), with the losing output's dip and the latch
 through-current (1.04 uA), and with the buffers' through-current at the balance level (1.08 uA). The
 through-currents of the buffers and of the output latch while their inputs move slowly are the part
 that the model does not capture. The row ``comparator_supply_prediction`` stays in ``signoff/pending``
-with that reason. On the extracted cell the comparator draws at most 3.32 uA (ff_cold), far above the
-plan's 1 uA, because the wiring triples the switched capacitance. With the OTA's 5.7 uA this leaves about
-1 uA of the 10 uA row at ff_cold, before the channel's own wiring.
+with that reason.

@@ -296,13 +296,14 @@ switch scheme of ``aru_pump`` was changed.
      - Every trial of the search runs two cycles and reads the second decision.
      - The comparator bench on the extracted cell at three corners and 30 samples (comparator notes).
    * - P15
-     - The extracted ``aru_comp`` has a systematic offset of -7.8 to -12.4 mV, from parasitic capacitance
-       that is not mirrored about the pair (the common source couples 1.14 fF to P and 0.25 fF to Q). The
-       offset moves 26 to 54 mV per fF of imbalance on P, and other route orders gave -23 to +51 mV.
+     - The first layout of ``aru_comp`` (an A B B A pair row, wiring left to the router) had an extracted
+       systematic offset of -7.8 to -12.4 mV, from parasitic capacitance that was not mirrored about the
+       pair (the common source coupled 1.14 fF to P and 0.25 fF to Q). The offset moved 26 to 54 mV per fF of
+       imbalance on P, and route orders alone gave -23 to +51 mV. At 100 nA that moves the first pump after
+       a reset by several clock periods.
      - medium
-     - Not fixed. It is inside the offset limit, but it moves the first pump after a reset by several clock
-       periods at 100 nA. The core of the comparator must be drawn mirrored by the generator before the
-       start-up bench.
-     - Open: the start-up bench and row ``first_pump_prediction`` (comparator notes, Systematic offset of
-       the layout).
+     - The core is drawn mirrored: a cross-quad pair, the crossings of the axis drawn by the generator, and
+       the router's half copied mirrored onto the other.
+     - The comparator bench on the extracted cell, -0.18 to -0.31 mV at the three corners in the sign-off
+       run on commit b804b14 (comparator notes, Layout).
 
