@@ -222,7 +222,7 @@ Crossing corners
 ----------------
 
 The comparator deck of the sign-off run was run once outside CI at the six crossing corners of the plan, on
-the extracted cell of commit 532e750, with the crossing's models, temperature and supply in place of tt's.
+the extracted cell of commit b804b14, with the crossing's models, temperature and supply in place of tt's.
 Every decision at 1 mV of overdrive toggled. The predictions exist only at the sign-off corners, so only
 the measured figures are given.
 
@@ -234,29 +234,33 @@ the measured figures are given.
      - decision
      - ``AVDD`` current
    * - slow and cold (ss, 2.97 V, -20 C)
-     - -10.5 mV
-     - 2.34 ns
-     - 2.15 uA
+     - -0.22 mV
+     - 2.62 ns
+     - 2.43 uA
    * - fast and hot at low supply (ff, 2.97 V, 85 C)
-     - -13.0 mV
-     - 2.18 ns
-     - 2.50 uA
+     - -0.41 mV
+     - 2.43 ns
+     - 2.80 uA
    * - slow transistors, fast passives (ss, 3.3 V, 27 C)
-     - -9.9 mV
-     - 2.66 ns
-     - 2.57 uA
+     - -0.20 mV
+     - 2.93 ns
+     - 2.88 uA
    * - fast transistors, slow passives (ff, 3.3 V, 27 C)
-     - -9.6 mV
-     - 1.86 ns
-     - 2.87 uA
+     - -0.27 mV
+     - 2.05 ns
+     - 3.20 uA
    * - skewed sf (3.3 V, 27 C)
-     - -9.1 mV
-     - 2.29 ns
-     - 2.71 uA
+     - -0.18 mV
+     - 2.52 ns
+     - 3.02 uA
    * - skewed fs (3.3 V, 27 C)
-     - -10.8 mV
-     - 2.13 ns
-     - 2.72 uA
+     - -0.31 mV
+     - 2.36 ns
+     - 3.03 uA
+
+Four of these runs (fast and hot, fast with slow passives, and both skews) took more than ten minutes of
+processor time each, where a run at a sign-off corner takes under 20 s. We have not found which part of the
+deck slows them down.
 
 Analog current
 --------------
