@@ -5,7 +5,7 @@ import klayout.db as db
 from . import schematic
 from .cell import (DUMMY, GUARD_CLEARANCE, NMOS, NTAP, PIN, PIN_PITCH, PMOS, TAP, WELL_MARGIN, Corridor, Generator,
                    LayoutError, Terminal, read_roles, square)
-from .ota import Ota, device_section, same
+from .ota import Ota, device_section, same, sized
 
 CELL = "aru_comp"
 TAIL = "tail"
@@ -99,15 +99,7 @@ class Comparator(Generator):
             if device.model not in (NMOS, PMOS):
                 raise LayoutError(f"{device.name} is a {device.model}, and the comparator draws hv transistors only")
             _, part = parts.pop(device.name.lower().removeprefix("x"), (None, None))
-            if part is None:
-                raise LayoutError(f"{device.name} has no entry in the sizing; rebuild the netlist")
-            if (device.model != part["model"] or not same(device.value("w"), part["w"]) or not same(device.value("l"), part["l"])
-                    or device.m != part["m"]):
-                raise LayoutError(f"{device.name} is {device.model} w={device.parameters['w']} l={device.parameters['l']} "
-                                  f"m={device.m}, and the sizing differs; rebuild the netlist")
-            if schematic.number(device.parameters.get("ng", "1")) != 1:
-                raise LayoutError(f"{device.name}: only single-finger units are drawn (ng=1)")
-            self.roles[device.name] = part["role"]
+            self.roles[device.name] = sized(device, part)["role"]
         if parts:
             raise LayoutError(f"the sizing lists {', '.join(sorted(name for name, _ in parts.values()))}, which the netlist lacks; "
                               "rebuild the netlist")

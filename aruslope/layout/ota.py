@@ -52,6 +52,19 @@ def device_section(sizing, name):
     return section
 
 
+def sized(device, part):
+    """The sizing entry of a netlist device, refused where it is missing or differs from the device."""
+    if part is None:
+        raise LayoutError(f"{device.name} has no entry in the sizing; rebuild the netlist")
+    if (device.model != part["model"] or not same(device.value("w"), part["w"]) or not same(device.value("l"), part["l"])
+            or device.m != part["m"]):
+        raise LayoutError(f"{device.name} is {device.model} w={device.parameters['w']} l={device.parameters['l']} "
+                          f"m={device.m}, and the sizing differs; rebuild the netlist")
+    if schematic.number(device.parameters.get("ng", "1")) != 1:
+        raise LayoutError(f"{device.name}: only single-finger units are drawn (ng=1)")
+    return part
+
+
 def integrator_section(sizing):
     """The integrator section of the sizing, checked for the fields the layout reads."""
     section = device_section(sizing, "integrator")
@@ -128,16 +141,7 @@ class Ota(Generator):
     def check_netlist(self):
         parts = {name.lower(): part for name, part in self.section["devices"].items()}
         for device in self.circuit.of_model(NMOS) + self.circuit.of_model(PMOS):
-            part = parts.get(device.name.lower().removeprefix("x"))
-            if part is None:
-                raise LayoutError(f"{device.name} has no entry in the sizing; rebuild the netlist")
-            if (device.model != part["model"] or not same(device.value("w"), part["w"]) or not same(device.value("l"), part["l"])
-                    or device.m != part["m"]):
-                raise LayoutError(f"{device.name} is {device.model} w={device.parameters['w']} l={device.parameters['l']} "
-                                  f"m={device.m}, and the sizing differs; rebuild the netlist")
-            if schematic.number(device.parameters.get("ng", "1")) != 1:
-                raise LayoutError(f"{device.name}: only single-finger units are drawn (ng=1)")
-            self.roles[device.name] = part["role"]
+            self.roles[device.name] = sized(device, parts.get(device.name.lower().removeprefix("x")))["role"]
         compensation = self.section["compensation"]
         capacitor, resistor = self.one(CAPACITOR), self.one(RESISTOR)
         if not (same(capacitor.value("w"), compensation["side"]) and same(capacitor.value("l"), compensation["side"])):
