@@ -348,7 +348,7 @@ def run(spec_path, limits_path, output, tables="build/gmid"):
         raise SizingError(f"{spec.source}: {error}") from None
     try:
         clocked = clocked_cells(spec, packet, loop, corners, tables)
-    except (comparator.ComparatorError, logic.LogicError) as error:
+    except (comparator.ComparatorError, logic.LogicError, SizingError) as error:
         raise SizingError(f"{spec.source}: {error}") from None
     result = {
         "generator": "aruslope.sizing",
@@ -385,7 +385,7 @@ def clocked_cells(spec, packet, loop, corners, folder):
         ota = loop["corners"][corner.name]["supply"]
         comp = decision["corners"][corner.name]["supply"]
         if ota + comp > limit:
-            raise SizingError(f"{spec.source}: field clock.frequency = {spec.clock_frequency / 1e6:g} MHz makes the comparator "
+            raise SizingError(f"field clock.frequency = {spec.clock_frequency / 1e6:g} MHz makes the comparator "
                               f"draw {comp * 1e6:.2f} uA at {corner.name}, which with the OTA's {ota * 1e6:.2f} uA passes "
                               f"the {limit * 1e6:g} uA analog row")
         budget[corner.name] = {"ota": ota, "comparator": comp, "total": ota + comp, "left": limit - ota - comp}

@@ -158,3 +158,17 @@ def test_comparator_deck_searches_twice_the_limit(sized):
     context = benches.comparator_context(sized)
     assert float(context["search_range"]) == pytest.approx(benches.SEARCH_SPAN * sized["comparator"]["threshold"]["limit"], rel=1e-5)
     assert re.fullmatch(r"[0-9.]+n", context["stop"])
+
+
+def test_analog_row_just_past_its_limit(root, sized, corners):
+    from aruslope import sizing as sizing_module
+
+    # the comparator's charge per cycle hardly moves with the clock, so its current scales with it
+    worst = max(corners, key=lambda corner: (sized["analog_current"][corner.name]["total"], corner.name))
+    budget = sized["analog_current"][worst.name]
+    limit = budget["total"] + budget["left"]
+    frequency = sized["clock_frequency"] * (limit - budget["ota"]) / budget["comparator"]
+    served = sizing_module.clocked_cells(Clock(0.98 * frequency), sized["packet"], sized["integrator"], corners, root / TABLES)
+    assert max(value["total"] for value in served["analog_current"].values()) < limit
+    with pytest.raises(sizing_module.SizingError, match="clock.frequency"):
+        sizing_module.clocked_cells(Clock(1.02 * frequency), sized["packet"], sized["integrator"], corners, root / TABLES)
