@@ -130,7 +130,7 @@ def reset_pedestal(integrator, corner, table, reference):
 
 def offset_budget(integrator, references, tables, corners, choices):
     """The offset limit of the comparator: the threshold margin less the reset step and 3 sigma of the OTA."""
-    typical = next((corner for corner in corners if corner.process == "tt"), corners[0])
+    typical = kit.typical(corners)
     reference = references["VINTREF"]
     pedestal = max(reset_pedestal(integrator, corner, tables[corner.name][NMOS], reference) for corner in corners)
     ota = ota_offset_sigma(integrator, tables[typical.name])
@@ -181,7 +181,7 @@ class Corner:
             low, high = (source, high) if through < 2 * side else (low, source)
         return side, source
 
-    def _balance(self, gate_drain, source, nmos_part, pmos_part, tied=True):
+    def _balance(self, source, nmos_part, pmos_part, tied=True):
         """Level where an NMOS (source at source) and a PMOS from AVDD carry equal current, with the current
         and both transconductances there. With tied, each gate sits at the drains, as in a balanced latch;
         otherwise the drains sit at half supply, as in an inverter at its threshold."""
@@ -219,7 +219,7 @@ class Corner:
         current, source = self._pair_current(vdd / 2)
         pair_point = timing.bias(nmos, pair["l"], self.common - source, vdd / 2 - source, source)
         bottom = source + pair_point["vdss"]
-        balance, latch_current, gm_n, gm_p = self._balance(None, bottom, latch_n, parts["M5"])
+        balance, latch_current, gm_n, gm_p = self._balance(bottom, latch_n, parts["M5"])
         common_charge = self.c_p * (vdd - bottom) + self.c_x * (vdd - balance)
 
         # tail current ramps from its threshold to full drive over the rest of the edge
@@ -235,7 +235,7 @@ class Corner:
         # starting difference and regeneration to the buffer's threshold
         gm_pair = pair_point["gm"] * pair["w"] * pair["m"]
         initial = gm_pair * OVERDRIVE * (common_charge / current) / (self.c_x + self.c_p)
-        trip, _, _, _ = self._balance(None, 0.0, parts["M12"], parts["M11"], tied=False)
+        trip, _, _, _ = self._balance(0.0, parts["M12"], parts["M11"], tied=False)
         needed = max(2 * (balance - trip), 0.1)
         regeneration = self.c_x / (gm_n + gm_p) * math.log(max(needed / initial, 1.0))
 
@@ -256,6 +256,7 @@ class Corner:
                       "output_rise": other + rise, "output_fall": fall},
             "pair_current": current,
             "balance": balance,
+            "latch_current": latch_current,
             "bottom": bottom,
             "drop": drop,
             "initial_difference": initial,
@@ -272,40 +273,42 @@ class Corner:
         times = np.concatenate([[0.0], np.cumsum(self.c_s * np.diff(levels) / np.maximum(currents[:-1], 1e-30))])
         return float(np.interp(period / 2, times, levels)), start
 
-    def kickback(self, period):
-        """Charge that INP delivers into the pair's gate from the precharged state to the decided state."""
+    def kickback(self, precharged):
+        """Charge that INP delivers into the pair's gate from the precharged state to the decided state.
+
+        precharged is (source level after the precharge, source level in the decision)."""
         nmos = self.tables[NMOS]
         pair = self.parts["M1"]
         width = pair["w"] * pair["m"]
-        high, low = self.precharged_source(period)
+        high, low = precharged
         charge = 0.0
-        # the source falls with the drain still at AVDD, then the drain falls with the source down
-        for start, stop in ((high, low),):
-            levels = np.linspace(start, stop, 60)
-            for first, second in zip(levels[:-1], levels[1:]):
-                middle = 0.5 * (first + second)
-                point = timing.bias(nmos, pair["l"], self.common - middle, self.vdd - middle, middle)
-                charge += (point["cgs"] + point["cgsol"]) * width * (first - second)
+
+        # the source falls with the drain still at AVDD
+        levels = np.linspace(high, low, 60)
+        for first, second in zip(levels[:-1], levels[1:]):
+            middle = 0.5 * (first + second)
+            point = timing.bias(nmos, pair["l"], self.common - middle, self.vdd - middle, middle)
+            charge += (point["cgs"] + point["cgsol"]) * width * (first - second)
+
+        # then the drain falls with the source down
         levels = np.linspace(self.vdd, low, 120)
         for first, second in zip(levels[:-1], levels[1:]):
             middle = 0.5 * (first + second)
             point = timing.bias(nmos, pair["l"], self.common - low, middle - low, low)
             charge += (point["cgd"] + point["cgdol"]) * width * (first - second)
-        charge += self.choices.input_coupling * (self.vdd - low)
-        return charge, high
+        return charge + self.choices.input_coupling * (self.vdd - low)
 
-    def supply_charge(self, period):
+    def supply_charge(self, decision, precharged):
         """Charge drawn from AVDD per cycle when the decision changes every cycle.
 
         Both pair drains and the winning latch output swing over the whole supply and the losing output
         dips to the latch's balance level. Besides these, the latch PMOS and the buffers conduct through
-        while the latch regenerates, and the output latch's two outputs rise in turn.
+        while the latch regenerates, and the output latch's two outputs rise in turn. decision is what
+        decision() gives, and precharged what precharged_source() gives.
         """
-        high, _ = self.precharged_source(period)
-        decision = self.decision()
+        high, _ = precharged
         regeneration = decision["parts"]["regeneration"]
-        vdd, balance = self.vdd, decision["balance"]
-        _, latch_current, _, _ = self._balance(None, decision["bottom"], self.parts["M3"], self.parts["M5"])
+        vdd, balance, latch_current = self.vdd, decision["balance"], decision["latch_current"]
 
         # the latch PMOS conduct from a threshold below AVDD, through the balance, to the decision
         pmos_vth = timing.bias(self.tables[PMOS], self.parts["M5"]["l"], vdd / 2, vdd / 2)["vth"]
@@ -335,7 +338,7 @@ def size(spec, integrator, references, corners, tables_by_corner, load, choices=
     """
     budget = offset_budget(integrator, references, tables_by_corner, corners, choices)
     common = references["VINTREF"] + choices.threshold_margin
-    typical = next((corner for corner in corners if corner.process == "tt"), corners[0])
+    typical = kit.typical(corners)
     nmos = kit.mos_mismatch(NMOS)
     target = budget["limit"] * SIGMA_FRACTION
     period = 1 / spec.clock_frequency
@@ -366,8 +369,9 @@ def size(spec, integrator, references, corners, tables_by_corner, load, choices=
         try:
             model = Corner(parts, tables_by_corner[corner.name], corner.vdd, common, load, choices)
             decision = model.decision()
-            kick, source = model.kickback(period)
-            charge, charges = model.supply_charge(period)
+            precharged = model.precharged_source(period)
+            kick = model.kickback(precharged)
+            charge, charges = model.supply_charge(decision, precharged)
         except (timing.TimingError, gmid.TableError) as error:
             raise ComparatorError(f"comparator at {corner.name}: {error}") from None
         if decision["worst"] + choices.setup > period / 2:
@@ -378,7 +382,7 @@ def size(spec, integrator, references, corners, tables_by_corner, load, choices=
             "decision_time": decision["worst"],
             "decision": decision,
             "kickback": kick,
-            "precharged_source": source,
+            "precharged_source": precharged[0],
             "supply": charge / period,
             "supply_charges": charges,
             "nodes": {"P": model.c_p, "X": model.c_x, "S": model.c_s, "buffer": model.c_buffer, "COMP": model.c_output},

@@ -154,6 +154,11 @@ def plate_coupling():
     return PlateCoupling(area * 1e-18 / 1e-12, edge * 1e-18 / 1e-6, gap)
 
 
+def typical(corners):
+    """The typical-process corner, or the first corner where none is."""
+    return next((corner for corner in corners if corner.process == "tt"), corners[0])
+
+
 # Crossing corners of the plan, at which each block's shortest bench runs once outside CI. Only the
 # process and the temperature matter to the transistor tables.
 CROSSINGS = (

@@ -8,7 +8,7 @@ followed by a recharge cycle and the edge that ends a recharge or idle cycle sam
 
 import dataclasses
 
-from . import gmid, timing
+from . import gmid, kit, timing
 from .timing import NMOS, PMOS, Stage
 
 PINS = ("CK", "RSTN", "COMP", "PUMP", "PUMP_EN", "RECH_EN", "RECH_ENB", "RST", "DVDD", "VSS")
@@ -254,7 +254,7 @@ def size(spec, packet, integrator, corners, tables_by_corner, choices=Choices())
                          f"and the pump logic takes {(most + slowest) * 1e9:.1f} ns of it for its latency and non-overlap, "
                          f"more than a quarter of the period")
     devices = transistors(gate_list, choices)
-    typical = next((corner for corner in corners if corner.process == "tt"), corners[0])
+    typical = kit.typical(corners)
     external = external_loads(packet, integrator, tables_by_corner[typical.name], typical.vdd, choices)
     return {
         "chain": {"stages": stages, "length": length},

@@ -2,7 +2,6 @@
 
 import dataclasses
 import functools
-import math
 
 import numpy as np
 
@@ -103,9 +102,3 @@ class Stage:
 def path_delay(stages, tables, vdd):
     return sum(stage.delay(tables, vdd) for stage in stages)
 
-
-def check_finite(values, what):
-    for name, value in values.items():
-        if not math.isfinite(value):
-            raise TimingError(f"{what}: {name} is not a finite number")
-    return values
