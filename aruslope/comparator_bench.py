@@ -153,11 +153,11 @@ def report(folder, sizing, corner, vdd):
     if not log.is_file():
         raise ComparatorBenchError(f"{log} does not exist")
     runs = parse(log.read_text(errors="replace"))
+    if "comparator" not in sizing:
+        raise ComparatorBenchError("the sizing has no comparator section; run the sizing again")
     period = 1 / sizing["clock_frequency"]
     measured = measure(read_waveforms(folder / "comparator.txt"), period, vdd,
                        benches.COMPARATOR_CYCLES, benches.COMPARATOR_SKIPPED)
-    if "comparator" not in sizing:
-        raise ComparatorBenchError("the sizing has no comparator section; run the sizing again")
     return figures(runs, measured, sizing["comparator"], corner, period)
 
 
