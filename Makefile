@@ -12,7 +12,8 @@ SOURCES := $(shell find aruslope -name '*.py' -o -name '*.j2')
 JOBS ?= 2
 GMID := $(BUILD)/gmid/sweep_seconds.json
 GMID_PLOTS := $(BUILD)/gmid/sg13_hv_nmos.png $(BUILD)/gmid/sg13_hv_pmos.png
-LAYOUTS := $(BUILD)/gds/aru_pump.gds $(BUILD)/gds/aru_ota.gds $(BUILD)/gds/aru_integrator.gds $(BUILD)/gds/aru_comp.gds $(BUILD)/gds/aru_logic.gds
+LAYOUTS := $(BUILD)/gds/aru_pump.gds $(BUILD)/gds/aru_ota.gds $(BUILD)/gds/aru_integrator.gds $(BUILD)/gds/aru_comp.gds $(BUILD)/gds/aru_logic.gds \
+	$(BUILD)/gds/aru_channel.gds
 
 all: $(BUILD)/sizing.json $(BUILD)/netlist/aru_pump.spice $(BUILD)/benches/packet.sp $(LAYOUTS) $(GMID) $(GMID_PLOTS)
 

@@ -37,17 +37,20 @@ def main(argv=None):
             netlist.render_integrator(sized, f"{args.build}/netlist/aru_integrator.spice")
             netlist.render_comparator(sized, f"{args.build}/netlist/aru_comp.spice")
             netlist.render_logic(sized, f"{args.build}/netlist/aru_logic.spice")
+            netlist.render_channel(sized, f"{args.build}/netlist/aru_channel.spice")
         elif args.step == "benches":
             benches.render_all(sizing.load(f"{args.build}/sizing.json"), f"{args.build}/benches")
         elif args.step == "layout":
             from .layout import cell, ota, pump, schematic
+            from .layout import channel as channel_layout
             from .layout import comparator as comparator_layout
             from .layout import integrator as integrator_layout
             from .layout import logic as logic_layout
             sized = sizing.load(f"{args.build}/sizing.json")
             try:
                 for module, name in ((pump, "aru_pump"), (ota, "aru_ota"), (integrator_layout, "aru_integrator"),
-                                     (comparator_layout, "aru_comp"), (logic_layout, "aru_logic")):
+                                     (comparator_layout, "aru_comp"), (logic_layout, "aru_logic"),
+                                     (channel_layout, "aru_channel")):
                     module.build(sized, f"{args.build}/netlist/{name}.spice", f"{args.build}/gds/{name}.gds")
             except (cell.LayoutError, schematic.SchematicError) as error:
                 print(f"aruslope layout: {name}: {error}", file=sys.stderr)

@@ -33,8 +33,12 @@ def pump_context(packet):
     }
 
 
+def pump_text(sizing):
+    return environment().get_template("aru_pump.spice.j2").render(**pump_context(sizing["packet"]))
+
+
 def render_pump(sizing, output):
-    return write(environment().get_template("aru_pump.spice.j2").render(**pump_context(sizing["packet"])), output)
+    return write(pump_text(sizing), output)
 
 
 def _devices(integrator):
@@ -55,12 +59,15 @@ def render_ota(sizing, output):
     return write(ota_text(sizing["integrator"]), output)
 
 
-def render_integrator(sizing, output):
+def integrator_text(sizing):
     integrator = sizing["integrator"]
     side = microns(integrator["cint"]["side"])
-    text = environment().get_template("aru_integrator.spice.j2").render(
+    return environment().get_template("aru_integrator.spice.j2").render(
         ota=ota_text(integrator), d=_devices(integrator), cint={"w": side, "l": side, "m": integrator["cint"]["m"]})
-    return write(text, output)
+
+
+def render_integrator(sizing, output):
+    return write(integrator_text(sizing), output)
 
 
 def write(text, output):
@@ -70,14 +77,29 @@ def write(text, output):
     return text
 
 
+def comparator_text(sizing):
+    return environment().get_template("aru_comp.spice.j2").render(d=_devices(sizing["comparator"]))
+
+
 def render_comparator(sizing, output):
-    return write(environment().get_template("aru_comp.spice.j2").render(d=_devices(sizing["comparator"])), output)
+    return write(comparator_text(sizing), output)
 
 
-def render_logic(sizing, output):
+def logic_text(sizing):
     devices = [{**device, "name": device["name"].upper(), "w": microns(device["w"]), "l": microns(device["l"])}
                for device in sizing["logic"]["devices"]]
     groups = []
     for gate in sizing["logic"]["gates"]:
         groups.append({"gate": gate, "devices": [device for device in devices if device["name"].startswith(gate["name"].upper() + "_")]})
-    return write(environment().get_template("aru_logic.spice.j2").render(groups=groups), output)
+    return environment().get_template("aru_logic.spice.j2").render(groups=groups)
+
+
+def render_logic(sizing, output):
+    return write(logic_text(sizing), output)
+
+
+def render_channel(sizing, output):
+    text = environment().get_template("aru_channel.spice.j2").render(
+        integrator=integrator_text(sizing), comparator=comparator_text(sizing), logic=logic_text(sizing),
+        pump=pump_text(sizing), trim_pins=[f"TRIM{bit}" for bit in range(sizing["packet"]["trim_bits"])])
+    return write(text, output)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import benches, comparator, gmid, integrator, kit, logic, spec as specification, timing
+from . import area, benches, comparator, gmid, integrator, kit, logic, spec as specification, timing, transfer
 
 GRID = 10e-9
 MIM_MIN_SIDE = 1.14e-6
@@ -358,7 +358,9 @@ def run(spec_path, limits_path, output, tables="build/gmid"):
         "packet": packet,
         "integrator": loop,
         **clocked,
+        "transfer": transfer.predict(spec, packet, loop, clocked["analog_current"]),
     }
+    result["area"] = area.estimate(result)
     output = Path(output)
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(json.dumps(result, indent=1) + "\n")

@@ -1,0 +1,411 @@
+"""Transfer bench of aru_channel: predictions, the deck of a corner, its run and the figures."""
+
+import json
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import calibration, netlist, readout, waveforms
+from .benches import nanoseconds
+
+# Leakage at IN of the second review of the plan (finding S1), which the calibration must measure.
+LEAKAGE = 0.15e-9
+# counted pumps per segment, and from which share of the largest current on the larger count
+PUMPS_LOW = 4
+PUMPS_HIGH = 20
+HIGH_SHARE = 0.5
+# cycles after each current step before a pump counts, and cycles of drift in the zero segments
+SETTLE_CYCLES = 5
+DRIFT_CYCLES = 40
+MARGIN_CYCLES = 4
+# stamp phases of every frame reading, and the offset resolution of the calibration
+PHASES = 5
+OFFSET_RESOLUTION = 10e-12
+TRTOL = 30
+# time-step marks around every CK rising edge, in ns from the start of the edge
+MARKS = (-1, -0.5, 0.1, 0.2, 0.35, 0.75, 1.0, 1.5, 2, 3, 4)
+TRIM_LOW, TRIM_HIGH = "0", "{vdd}"
+
+
+class TransferError(ValueError):
+    pass
+
+
+# predictions
+
+def staircase(spec):
+    """Input currents of the bench: the reference and the least current, the largest, and the 1-2-5 series between
+    from twice the least current."""
+    points = {spec.current_min, spec.reference_current, spec.current_max}
+    decade = 10.0 ** math.floor(math.log10(spec.current_min))
+    while decade < spec.current_max:
+        for step in (1, 2, 5):
+            value = round(step * decade, 15)
+            if 2 * spec.current_min <= value < spec.current_max:
+                points.add(value)
+        decade *= 10
+    return sorted(points)
+
+
+def predict(spec, packet, loop, analog):
+    """The in-loop packet at the reference current and the analog current, at every corner."""
+    corners = {}
+    for name, values in packet["corners"].items():
+        eps = loop["corners"][name]["eps"]
+        share = spec.reference_current / spec.current_max
+        schematic = values["schematic"]["packet"][values["code"]]
+        corners[name] = {
+            "code": values["code"],
+            "packet": values["packet_at_code"],
+            "packet_in_loop": values["packet_at_code"] * (1 + eps * share),
+            "packet_in_loop_schematic": schematic * (1 + eps * share),
+            "integration_capacitance": loop["corners"][name]["integration_capacitance"],
+            "analog_current": analog[name]["total"],
+        }
+    return {
+        "currents": staircase(spec),
+        "reference_current": spec.reference_current,
+        "current_max": spec.current_max,
+        "frames": list(spec.frames),
+        "leakage": LEAKAGE,
+        "corners": corners,
+    }
+
+
+# the deck
+
+def reset_cycles(sizing):
+    """Whole cycles of reset after the power-up ramp: twice the time that the slowest corner's follower takes to
+    slew from zero to VINTREF."""
+    period = 1 / sizing["clock_frequency"]
+    slew = min(corner["slew_rate"] for corner in sizing["integrator"]["corners"].values())
+    return math.ceil((period + 2 * sizing["packet"]["references"]["VINTREF"] / slew) / period)
+
+
+def segments(sizing):
+    """Segments of the staircase in time order, each long enough for its counted pumps at the largest packet."""
+    transfer = sizing["transfer"]
+    period = 1 / sizing["clock_frequency"]
+    packet = max(corner["packet_in_loop"] for corner in transfer["corners"].values())
+    capacitance = max(corner["integration_capacitance"] for corner in transfer["corners"].values())
+    margin = sizing["comparator"]["threshold"]["margin"]
+    settle = SETTLE_CYCLES * period
+    release = (reset_cycles(sizing) + 0.25) * period
+    lead = capacitance * margin / transfer["current_max"] + (SETTLE_CYCLES + MARGIN_CYCLES) * period
+    found = [{"name": "lead", "current": transfer["current_max"], "leakage": 0.0, "start": release, "stop": release + lead,
+              "pumps": 0}]
+    drift = (SETTLE_CYCLES + DRIFT_CYCLES) * period
+    for name, leakage in (("zero", 0.0), ("leakage", transfer["leakage"])):
+        start = found[-1]["stop"]
+        found.append({"name": name, "current": 0.0, "leakage": leakage, "start": start, "stop": start + drift, "pumps": 0})
+    for current in transfer["currents"]:
+        pumps = PUMPS_HIGH if current >= HIGH_SHARE * transfer["current_max"] else PUMPS_LOW
+        if packet * sizing["clock_frequency"] / 2 <= current:
+            raise TransferError(f"the staircase's {current * 1e9:g} nA is beyond full scale at a {packet * 1e15:.2f} fC packet")
+        length = settle + pumps * packet / current + MARGIN_CYCLES * period
+        length = math.ceil(length / period) * period
+        start = found[-1]["stop"]
+        found.append({"name": f"{current * 1e9:g}nA", "current": current, "leakage": 0.0, "start": start,
+                      "stop": start + length, "pumps": pumps})
+    for segment in found:
+        segment["settle"] = settle
+    return found
+
+
+def steps(found, key):
+    """PWL points of one source that holds each segment's value, with 1 ns edges at the segment starts."""
+    points, level = [], 0.0
+    for segment in found:
+        if segment[key] != level:
+            points += [f"{nanoseconds(segment['start'])} {level:.6g}", f"{nanoseconds(segment['start'] + 1e-9)} {segment[key]:.6g}"]
+            level = segment[key]
+    end = found[-1]["stop"]
+    if level:
+        points += [f"{nanoseconds(end)} {level:.6g}", f"{nanoseconds(end + 1e-9)} 0"]
+    return points
+
+
+def context(sizing, corner, includes=(), vdd=3.3, cdet="0.5p"):
+    transfer = sizing["transfer"]
+    if corner not in transfer["corners"]:
+        raise TransferError(f"the sizing predicts no trim code at corner {corner}")
+    code = transfer["corners"][corner]["code"]
+    bits = sizing["packet"]["trim_bits"]
+    period = 1 / sizing["clock_frequency"]
+    edge = sizing["comparator"]["clock_edge"]
+    found = segments(sizing)
+    release = found[0]["start"]
+    return {
+        "corner": corner,
+        "includes": list(includes),
+        "vdd": vdd,
+        "cdet": cdet,
+        "code": code,
+        "trim_pins": [f"TRIM{bit}" for bit in range(bits)],
+        "trim": [(f"TRIM{bit}", TRIM_HIGH if code >> bit & 1 else TRIM_LOW) for bit in range(bits)],
+        "references": sizing["packet"]["references"],
+        "threshold": f"{sizing['comparator']['threshold']['VINTTH']:g}",
+        "bias_current": f"{sizing['bias_current']:g}",
+        "pump_load": f"{sizing['logic']['external_loads']['PUMP']:.4g}",
+        "period": nanoseconds(period),
+        "half": nanoseconds(period / 2),
+        "edge": nanoseconds(edge),
+        "high": nanoseconds(period / 2 - edge),
+        "ramp": nanoseconds(period),
+        "release": nanoseconds(release),
+        "release_end": nanoseconds(release + edge),
+        "signal": steps(found, "current"),
+        "leakage": steps(found, "leakage"),
+        "trtol": TRTOL,
+        "marks": marks(found[-1]["stop"], period),
+        "step": nanoseconds(period / 1000),
+        "stop": nanoseconds(found[-1]["stop"]),
+        "max_step": nanoseconds(period / 5),
+        "segments": found,
+    }
+
+
+def marks(stop, period):
+    """Breakpoints around every CK rising edge up to stop."""
+    times = []
+    for cycle in range(math.ceil(stop / period)):
+        edge = (cycle + 0.5) * period
+        times += [nanoseconds(edge + offset * 1e-9) for offset in MARKS if 0 < edge + offset * 1e-9 < stop]
+    return times
+
+
+def render(sizing, corner, output, **options):
+    values = context(sizing, corner, **options)
+    netlist.write(netlist.environment().get_template("transfer.sp.j2").render(**values), output)
+    return values
+
+
+# figures
+
+def decision_edges(clock_rises, pumps):
+    """The CK rising edge on which each pump was decided: the last one before its PUMP edge."""
+    clock_rises = np.asarray(clock_rises)
+    found = []
+    for pump in pumps:
+        index = np.searchsorted(clock_rises, pump) - 1
+        if index < 0:
+            raise TransferError(f"the pump at {pump * 1e9:.1f} ns comes before the first CK rising edge")
+        found.append(float(clock_rises[index]))
+    return found
+
+
+def packet_from_balance(current, times, charges):
+    """Effective packet between the first and last of a segment's pumps, from the charge that left IN and the
+    change of the integrator's charge, both read at the decision edges."""
+    if len(times) < 2:
+        raise TransferError("a charge balance needs at least two pumps")
+    return (current * (times[-1] - times[0]) - (charges[-1] - charges[0])) / (len(times) - 1)
+
+
+def drift_current(times, charges):
+    """Current that leaves IN from the slope of the integrator's charge, fitted over the clock edges."""
+    if len(times) < 3:
+        raise TransferError("a drift needs at least three clock edges")
+    return float(np.polyfit(np.asarray(times) - times[0], charges, 1)[0])
+
+
+def frame_readings(current, packet, target, frequency, length, phases=PHASES):
+    """Readings of a frame in both counter modes at every stamp phase: the second frame of a train, so that the
+    continuous mode has the pump before it."""
+    cycles = round(length * frequency)
+    readings = []
+    for phase in range(phases):
+        train = readout.train(current, packet, frequency, 3 * cycles, charge=-packet * phase / phases)
+        for mode in (readout.continuous, readout.restart):
+            reading = mode(train, cycles, target, frequency, cycles, 1)[0]
+            if reading is None:
+                raise TransferError(f"a {length * 1e6:g} us frame at {current * 1e9:g} nA gives no reading in {mode.__name__} mode")
+            readings.append(reading)
+    return readings
+
+
+def calibrate(offset_current, reference_current, leakage, packet, target, frequency, length, phase):
+    """Offset from the continuous counter over zero-input frames, and the gain from one reference frame, which
+    also carries the leakage."""
+    cycles = round(length * frequency)
+    frames = math.ceil(target / (OFFSET_RESOLUTION * length))
+    zero = readout.train(offset_current, packet, frequency, (frames + 1) * cycles) if offset_current > 0 else []
+    r0 = calibration.offset(zero, cycles, frames, cycles, target, frequency, OFFSET_RESOLUTION).reading
+    train = readout.train(reference_current + leakage, packet, frequency, 3 * cycles, charge=-packet * phase / PHASES)
+    return r0, calibration.gain(train, cycles, cycles, target, frequency, r0, reference_current)
+
+
+def conversion_error(inputs, packets, reference, target, frequency, frames, offset_current, leakage=0.0):
+    """Worst conversion error in % of reading over currents, frame lengths, counter modes and stamp phases of both
+    the reading and the reference frame. The offset current is what the zero segment measured; a negative one
+    gives no pump, so the counters read zero."""
+    readings = {current: [reading for frame in frames
+                          for reading in frame_readings(current + leakage, packets[current], target, frequency, frame)]
+                for current in inputs}
+    worst = 0.0
+    for phase in range(PHASES):
+        r0, g = calibrate(max(offset_current, 0.0), reference, leakage, packets[reference], target, frequency,
+                          max(frames), phase)
+        for current, values in readings.items():
+            worst = max([worst] + [100 * abs(calibration.convert(reading, r0, g) / current - 1) for reading in values])
+    return worst
+
+
+def nonlinearity(inputs, packets, target, current_max):
+    """INL in % of the largest current: mean readings against their best straight line."""
+    currents = np.asarray(inputs)
+    readings = np.asarray([current * target / packets[current] for current in inputs])
+    fit = np.polyfit(currents, readings, 1)
+    return float(100 * np.max(np.abs(readings - np.polyval(fit, currents))) / (fit[0] * current_max))
+
+
+def split_segment(pumps, clock_rises, begin, end):
+    """Stamps of a segment's pumps counted from the last clock edge before begin, and a frame of half its cycles."""
+    period = clock_rises[1] - clock_rises[0]
+    clocks = [time for time in clock_rises if begin - period <= time < end]
+    inside = [time for time in pumps if begin <= time < end]
+    return readout.stamps(inside, clocks), len(clocks) // 2
+
+
+def netlist_kind(text):
+    """'layout' for an extracted channel, which holds parasitic capacitors, else 'schematic', whose capacitors are
+    all kit devices."""
+    if not re.search(r"(?im)^\s*\.subckt\s+aru_channel\b", text):
+        raise TransferError("the cell netlist holds no aru_channel")
+    return "layout" if re.search(r"(?m)^\s*[cC]\S*\s+\S+\s+\S+\s+\S", text) else "schematic"
+
+
+def figures(sizing, corner, found, times, signals, cdet, kind="layout"):
+    """Figures of one run from the waveforms and the segments of its deck. The in-loop packet is predicted for
+    the netlist kind that ran, because the schematic lacks the coupling of the pump array's top plate sheet."""
+    transfer = sizing["transfer"]
+    predicted = transfer["corners"][corner]
+    frequency = sizing["clock_frequency"]
+    target = sizing["packet"]["target"]
+    clock, pump, out, vin, avdd, dvdd = signals
+    vdd = float(np.max(clock))
+    if not vdd > 0:
+        raise TransferError("CK never rises")
+    rises = waveforms.crossings(times, clock, vdd / 2, rising=True)
+    pumps = waveforms.crossings(times, pump, vdd / 2, rising=True)
+    capacitance = predicted["integration_capacitance"]
+
+    def charge(at):
+        at = np.asarray(at)
+        inside = np.interp(at, times, vin)
+        return capacitance * (np.interp(at, times, out) - inside) - cdet * inside
+
+    results, packets, spans = {}, {}, {}
+    for segment in found:
+        begin, end = segment["start"] + segment["settle"], segment["stop"]
+        if segment["pumps"]:
+            inside = [time for time in pumps if begin <= time < end]
+            if len(inside) < segment["pumps"]:
+                raise TransferError(f"segment {segment['name']} holds {len(inside)} settled pumps, not {segment['pumps']}")
+            edges = decision_edges(rises, inside)
+            packets[segment["current"]] = packet_from_balance(segment["current"], edges, charge(edges))
+            spans[segment["current"]] = (edges[0], edges[-1], begin, end)
+        elif segment["name"] in ("zero", "leakage"):
+            if any(begin <= time < end for time in pumps):
+                raise TransferError(f"the {segment['name']} segment holds a pump")
+            edges = [time for time in rises if begin <= time < end]
+            results[segment["name"]] = drift_current(edges, charge(edges))
+
+    inputs = transfer["currents"]
+    reference = transfer["reference_current"]
+    if any(current not in packets for current in inputs) or reference not in packets or len(results) != 2:
+        raise TransferError("the segments do not cover the staircase and both zero-input segments")
+    frames = transfer["frames"]
+    figures = {
+        "conv_err_pct": conversion_error(inputs, packets, reference, target, frequency, frames, results["zero"]),
+        "conv_err_leak_pct": conversion_error(inputs, packets, reference, target, frequency, frames,
+                                              results["leakage"], transfer["leakage"]),
+        "inl_pct_fs": nonlinearity(inputs, packets, target, transfer["current_max"]),
+    }
+
+    first, last, begin, end = spans[transfer["current_max"]]
+    figures["idd_analog_ua"] = (np.interp(last, times, avdd) - np.interp(first, times, avdd)) / (last - first) * 1e6
+    figures["idd_digital_ua"] = (np.interp(last, times, dvdd) - np.interp(first, times, dvdd)) / (last - first) * 1e6
+    figures["idd_pred_dev_pct"] = waveforms.deviation(figures["idd_analog_ua"] * 1e-6, predicted["analog_current"])
+    packet = predicted["packet_in_loop" if kind == "layout" else "packet_in_loop_schematic"]
+    figures["qeff_pred_dev_pct"] = waveforms.deviation(packets[reference], packet)
+    for current in inputs:
+        figures[f"qeff_{current * 1e9:g}na_fc".replace(".", "p")] = packets[current] * 1e15
+    figures["offset_na"] = results["zero"] * 1e9
+    figures["leakage_na"] = results["leakage"] * 1e9
+
+    # the largest current's segment, read by both counter modes as the second of two frames
+    stamps, length = split_segment(pumps, rises, begin, end)
+    frame = readout.frames(stamps, length, 0, 2)[1]
+    figures["segment_frame_cycles"] = length
+    figures["segment_frame_pumps"] = frame.pumps
+    figures["segment_continuous_na"] = readout.continuous(stamps, length, target, frequency, 0, 2)[1] * 1e9
+    figures["segment_restart_na"] = readout.restart(stamps, length, target, frequency, 0, 2)[1] * 1e9
+    return figures
+
+
+# the command that signoff runs at each corner
+
+def main(argv=None):
+    from . import sizing as sizing_module
+
+    environment = os.environ
+    try:
+        corner = environment["SIGNOFF_CORNER"]
+        folder = Path(environment["SIGNOFF_DIR"])
+        includes = [environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]]
+        vdd = float(environment["SIGNOFF_VDD"])
+        cdet_text = environment.get("SIGNOFF_CDET", "0.5p")
+    except (KeyError, ValueError) as error:
+        print(f"transfer: the sign-off environment lacks {error}", file=sys.stderr)
+        return 2
+    try:
+        sizing = sizing_module.load("build/sizing.json")
+        values = render(sizing, corner, folder / "transfer.sp", includes=includes, vdd=vdd, cdet=cdet_text)
+        (folder / "segments.json").write_text(json.dumps(values["segments"], indent=1) + "\n")
+    except (TransferError, sizing_module.SizingError, KeyError) as error:
+        print(f"transfer: {error}", file=sys.stderr)
+        return 2
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(folder / "ngspice.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", "transfer.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    if status:
+        print(f"transfer: ngspice ended with status {status}; see {folder / 'ngspice.log'}", file=sys.stderr)
+        return 1
+    try:
+        kind = netlist_kind(Path(includes[1]).read_text())
+        times, signals = waveforms.read(folder / "transfer.txt", 6)
+        results = figures(sizing, corner, values["segments"], times, signals, spice_number(cdet_text), kind)
+    except (TransferError, waveforms.WaveformError, readout.ReadoutError, calibration.CalibrationError, OSError) as error:
+        print(f"transfer: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    print(f"transfer_cpu seconds={seconds:.2f}")
+    return 0
+
+
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def spice_number(text):
+    text = str(text).strip().lower()
+    try:
+        if text and text[-1] in SCALES:
+            return float(text[:-1]) * SCALES[text[-1]]
+        return float(text)
+    except ValueError:
+        raise TransferError(f"{text!r} is not a SPICE number") from None
+
+
+if __name__ == "__main__":
+    sys.exit(main())
