@@ -12,7 +12,6 @@ from pathlib import Path
 import numpy as np
 
 from . import calibration, netlist, readout, waveforms
-from .benches import nanoseconds
 
 # Leakage at IN of the second review of the plan (finding S1), which the calibration must measure.
 LEAKAGE = 0.15e-9
@@ -27,14 +26,23 @@ MARGIN_CYCLES = 4
 # stamp phases of every frame reading, and the offset resolution of the calibration
 PHASES = 5
 OFFSET_RESOLUTION = 10e-12
-TRTOL = 30
-# time-step marks around every CK rising edge, in ns from the start of the edge
+# Solver settings tried in this order. A run whose time step collapses is run again with the next; each
+# collapse seen so far came at a clock edge, and a different step history passes it.
+SOLVERS = ({"trtol": 7, "solver": "klu"}, {"trtol": 30, "solver": "klu"}, {"trtol": 7, "solver": "sparse"})
+# time-step marks around every CK rising edge, where the comparator decides, and after every falling edge,
+# where a pump starts, in ns from the start of the edge
 MARKS = (-1, -0.5, 0.1, 0.2, 0.35, 0.75, 1.0, 1.5, 2, 3, 4)
+FALLING_MARKS = (1, 2, 3, 4, 5, 6, 8)
 TRIM_LOW, TRIM_HIGH = "0", "{vdd}"
 
 
 class TransferError(ValueError):
     pass
+
+
+def nanoseconds(value):
+    """A time as SPICE text in ns to 0.1 ps, with as many digits as the whole deck's 100 us need."""
+    return f"{value * 1e9:.4f}".rstrip("0").rstrip(".") + "n"
 
 
 # predictions
@@ -162,7 +170,8 @@ def context(sizing, corner, includes=(), vdd=3.3, cdet="0.5p"):
         "release_end": nanoseconds(release + edge),
         "signal": steps(found, "current"),
         "leakage": steps(found, "leakage"),
-        "trtol": TRTOL,
+        "trtol": SOLVERS[0]["trtol"],
+        "solver": SOLVERS[0]["solver"],
         "marks": marks(found[-1]["stop"], period),
         "step": nanoseconds(period / 1000),
         "stop": nanoseconds(found[-1]["stop"]),
@@ -172,18 +181,41 @@ def context(sizing, corner, includes=(), vdd=3.3, cdet="0.5p"):
 
 
 def marks(stop, period):
-    """Breakpoints around every CK rising edge up to stop."""
+    """Breakpoints around every CK edge up to stop."""
     times = []
     for cycle in range(math.ceil(stop / period)):
-        edge = (cycle + 0.5) * period
-        times += [nanoseconds(edge + offset * 1e-9) for offset in MARKS if 0 < edge + offset * 1e-9 < stop]
+        falling, rising = cycle * period, (cycle + 0.5) * period
+        found = [falling + offset * 1e-9 for offset in FALLING_MARKS] + [rising + offset * 1e-9 for offset in MARKS]
+        times += [nanoseconds(time) for time in found if 0 < time < stop]
     return times
 
 
-def render(sizing, corner, output, **options):
-    values = context(sizing, corner, **options)
+def render(sizing, corner, output, solver=SOLVERS[0], **options):
+    values = {**context(sizing, corner, **options), **solver}
     netlist.write(netlist.environment().get_template("transfer.sp.j2").render(**values), output)
     return values
+
+
+def read(path):
+    """The deck's waveforms. wrdata prints times to nine digits, which merges the sub-picosecond steps after a
+    breakpoint late in the run; of samples at one printed time the last is kept."""
+    path = Path(path)
+    if not path.is_file():
+        raise TransferError(f"{path} does not exist")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise TransferError(f"{path} is garbled ({error})") from None
+    if data.shape[0] < 10 or data.shape[1] != 12 or not np.all(np.isfinite(data)):
+        raise TransferError(f"{path} holds {data.shape[0]} rows of {data.shape[1]} columns, not six finite signals")
+    times = data[:, 0]
+    if any(not np.array_equal(times, data[:, 2 * index]) for index in range(1, 6)):
+        raise TransferError(f"{path} does not hold one time axis")
+    steps = np.diff(times)
+    if np.any(steps < 0):
+        raise TransferError(f"{path} runs backwards in time")
+    keep = np.append(steps > 0, True)
+    return times[keep], [data[keep, 2 * index + 1] for index in range(6)]
 
 
 # figures
@@ -265,6 +297,17 @@ def nonlinearity(inputs, packets, target, current_max):
     return float(100 * np.max(np.abs(readings - np.polyval(fit, currents))) / (fit[0] * current_max))
 
 
+def mean_current(times, current, first, last):
+    """Mean current drawn from a supply between two times, from the source's own current, which ngspice counts
+    into its positive terminal."""
+    if not last > first:
+        raise TransferError("a mean supply current needs a later end than start")
+    inside = (times > first) & (times < last)
+    points = np.concatenate(([first], times[inside], [last]))
+    values = np.concatenate(([np.interp(first, times, current)], current[inside], [np.interp(last, times, current)]))
+    return float(-np.trapezoid(values, points) / (last - first))
+
+
 def split_segment(pumps, clock_rises, begin, end):
     """Stamps of a segment's pumps counted from the last clock edge before begin, and a frame of half its cycles."""
     period = clock_rises[1] - clock_rises[0]
@@ -330,8 +373,8 @@ def figures(sizing, corner, found, times, signals, cdet, kind="layout"):
     }
 
     first, last, begin, end = spans[transfer["current_max"]]
-    figures["idd_analog_ua"] = (np.interp(last, times, avdd) - np.interp(first, times, avdd)) / (last - first) * 1e6
-    figures["idd_digital_ua"] = (np.interp(last, times, dvdd) - np.interp(first, times, dvdd)) / (last - first) * 1e6
+    figures["idd_analog_ua"] = mean_current(times, avdd, first, last) * 1e6
+    figures["idd_digital_ua"] = mean_current(times, dvdd, first, last) * 1e6
     figures["idd_pred_dev_pct"] = waveforms.deviation(figures["idd_analog_ua"] * 1e-6, predicted["analog_current"])
     packet = predicted["packet_in_loop" if kind == "layout" else "packet_in_loop_schematic"]
     figures["qeff_pred_dev_pct"] = waveforms.deviation(packets[reference], packet)
@@ -365,31 +408,38 @@ def main(argv=None):
     except (KeyError, ValueError) as error:
         print(f"transfer: the sign-off environment lacks {error}", file=sys.stderr)
         return 2
-    try:
-        sizing = sizing_module.load("build/sizing.json")
-        values = render(sizing, corner, folder / "transfer.sp", includes=includes, vdd=vdd, cdet=cdet_text)
-        (folder / "segments.json").write_text(json.dumps(values["segments"], indent=1) + "\n")
-    except (TransferError, sizing_module.SizingError, KeyError) as error:
-        print(f"transfer: {error}", file=sys.stderr)
-        return 2
-
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(folder / "ngspice.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", "transfer.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
+    for attempt, solver in enumerate(SOLVERS, 1):
+        try:
+            sizing = sizing_module.load("build/sizing.json")
+            values = render(sizing, corner, folder / "transfer.sp", solver, includes=includes, vdd=vdd, cdet=cdet_text)
+            (folder / "segments.json").write_text(json.dumps(values["segments"], indent=1) + "\n")
+        except (TransferError, sizing_module.SizingError, KeyError) as error:
+            print(f"transfer: {error}", file=sys.stderr)
+            return 2
+        (folder / "transfer.txt").unlink(missing_ok=True)
+        with open(folder / f"ngspice_{attempt}.log", "w") as log:
+            status = subprocess.run(["ngspice", "-b", "transfer.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                    env={**os.environ, "OMP_NUM_THREADS": "1"}).returncode
+        collapsed = "Timestep too small" in (folder / f"ngspice_{attempt}.log").read_text(errors="replace")
+        if not status and not collapsed:
+            break
+        print(f"transfer: run {attempt} ({solver['solver']}, trtol {solver['trtol']}) ended with status {status}"
+              + (", its time step collapsed" if collapsed else ""), file=sys.stderr)
+        if not collapsed or attempt == len(SOLVERS):
+            return 1
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
-    if status:
-        print(f"transfer: ngspice ended with status {status}; see {folder / 'ngspice.log'}", file=sys.stderr)
-        return 1
     try:
         kind = netlist_kind(Path(includes[1]).read_text())
-        times, signals = waveforms.read(folder / "transfer.txt", 6)
+        times, signals = read(folder / "transfer.txt")
         results = figures(sizing, corner, values["segments"], times, signals, spice_number(cdet_text), kind)
     except (TransferError, waveforms.WaveformError, readout.ReadoutError, calibration.CalibrationError, OSError) as error:
         print(f"transfer: {error}", file=sys.stderr)
         return 1
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
+    print(f"transfer_runs = {attempt}")
     print(f"transfer_cpu seconds={seconds:.2f}")
     return 0
 

@@ -194,8 +194,8 @@ def waveform_of(sizing, packet=TARGET, broken=None):
             state[start + 50:] -= packet
     out = 1.1 + (charge + state) / capacitance
     vin = np.full_like(times, 1.1)
-    avdd = 8e-6 * times
-    dvdd = 1e-6 * times
+    avdd = np.full_like(times, -8e-6)
+    dvdd = np.full_like(times, -1e-6)
     signals = [clock, pump, out, vin, avdd, dvdd]
     if broken is not None:
         broken(found, times, signals)

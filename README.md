@@ -1,6 +1,6 @@
 # aruslope
 
-aruslope turns a detector group's specification into a sized, trimmed and laid-out current-input channel for direct-conversion X-ray sensors, on the IHP SG13G2 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos, cap_cmim, rppd). The channel is the charge-balancing integrator of the counting-and-integrating pixel (*Counting and Integrating Microelectronics Development for Direct Conversion X-ray Imaging*, section 4.3). The cells built through the whole flow so far are the packet pump `aru_pump` with its 5-bit binary trim, the OTA `aru_ota`, the integrator `aru_integrator`, the comparator `aru_comp` and the pump logic `aru_logic`.
+aruslope turns a detector group's specification into a sized, trimmed and laid-out current-input channel for direct-conversion X-ray sensors, on the IHP SG13G2 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos, cap_cmim, rppd). The channel is the charge-balancing integrator of the counting-and-integrating pixel (*Counting and Integrating Microelectronics Development for Direct Conversion X-ray Imaging*, section 4.3). The cells built through the whole flow are the packet pump `aru_pump` with its 5-bit binary trim, the OTA `aru_ota`, the integrator `aru_integrator`, the comparator `aru_comp`, the pump logic `aru_logic`, and the whole channel `aru_channel` that joins them (`doc/channel.rst`). The counters outside the channel and the gain and offset calibration are modelled in Python by `aruslope.readout` and `aruslope.calibration` (`doc/calibration.rst`).
 
 ## Set-up
 
