@@ -177,3 +177,175 @@ therefore integrated from the source's own current. A run whose step still colla
 the next of three fixed solver settings (KLU with a truncation tolerance of 7, KLU with 30, Sparse with
 7), and ``transfer_runs`` prints how many runs it took. The processor time of all of them is printed as
 ``transfer_cpu``.
+
+Results
+-------
+
+The figures below are from the sign-off run on commit 25f4666 (``signoff run signoff/channel.toml -j 6``),
+on the extracted channel, with the predictions of ``build/sizing.json``. Every run passed on the first
+solver setting.
+
+.. list-table:: Transfer bench on the extracted channel
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - ``ss_hot``
+     - ``ff_cold``
+   * - ``conv_err_pct`` (% of reading)
+     - 1
+     - 0.36
+     - 0.70
+     - 0.20
+   * - ``conv_err_leak_pct`` (% of reading)
+     - 1
+     - 0.35
+     - 0.73
+     - 0.22
+   * - ``inl_pct_fs`` (% of 200 nA)
+     - 0.5
+     - 0.040
+     - 0.079
+     - 0.038
+   * - ``idd_analog_ua``
+     - 10
+     - 8.30
+     - 7.86
+     - 8.91
+   * - predicted analog current (uA)
+     -
+     - 7.78
+     - 7.45
+     - 8.16
+   * - ``idd_pred_dev_pct``
+     - 20
+     - 6.7
+     - 5.6
+     - 9.2
+   * - effective packet at 4.7 nA (fC)
+     -
+     - 47.31
+     - 48.07
+     - 46.63
+   * - predicted in-loop packet (fC)
+     -
+     - 50.13
+     - 49.93
+     - 50.03
+   * - ``qeff_pred_dev_pct``
+     - 5
+     - 5.6
+     - 3.7
+     - 6.8
+   * - effective packet at 200 nA (fC)
+     -
+     - 47.46
+     - 48.38
+     - 46.64
+   * - drift of the leakage segment (nA)
+     -
+     - 0.1499
+     - 0.1499
+     - 0.1500
+   * - ``idd_digital_ua``
+     -
+     - 9.47
+     - 8.22
+     - 10.89
+   * - processor time (s)
+     -
+     - 742
+     - 664
+     - 709
+
+The conversion error, its case with leakage, the INL, the analog current and its prediction are met at
+the three corners, and the area row is met by the layout. The in-loop packet is 3.7 to 6.8 % below its
+prediction and misses the 5 % row at tt and ``ff_cold``; it stays open in ``signoff/pending``.
+
+The in-loop packet is smaller than the packet bench's at the same code (about 49.6 fC at code 15 and
+tt). In these runs ``IN`` stands 6.3 to 6.5 mV above ``VINTREF`` at the end of each pump cycle, against
+1.2 to 1.4 mV before it, so plate B leaves the pump about 0.6 fC short, which the prediction leaves out.
+The rest of the difference, 1.3 to 2.8 fC, is not found yet. Because it is the same at every current
+(47.31 to 47.46 fC at tt from 4.7 to 200 nA), the calibration takes it out as a gain error, which is why
+the conversion error is met. The effective packet grows by 0.3 % from 4.7 to 200 nA at tt and by 0.65 % at
+``ss_hot``. This is the ramp error at ``IN``, which the sizing predicts as 0.20 and 0.25 % at 200 nA, so at
+``ss_hot`` it is 2.6 times the prediction. This bow is what the INL measures.
+
+The leakage segment finds 0.1499 nA of the 0.15 nA at every corner, so the calibration of the short form
+measures the offset of finding S1 and the conversion error with leakage stays within 0.04 % of the one
+without.
+
+The analog current is 0.4 to 0.75 uA above the prediction, most of it the comparator's (its own bench
+found it 39 to 51 % above its prediction), and it leaves 1.1 to 2.1 uA of the 10 uA row.
+
+Counters on one segment
+^^^^^^^^^^^^^^^^^^^^^^^
+
+The bench reads the second half of the 200 nA segment as a frame in both counter modes. At tt the
+settled part of the segment holds 55 clock edges, so the frames are 28 cycles long, and the pumps of the
+segment have the stamps 0, 2, 4, 6, 11, 13, 15, 17, 19, 21, 23, 25 | 30, 32, 34, 36, 38, 40, 42, 44,
+49, 51, 53. The second frame starts at 28, with *N* = 11, *TF* = 30, *TL* = 53 and *TLp* = 25. By hand,
+with the 50 fC target packet at 10 MHz (500 nA per packet per cycle):
+
+.. math::
+
+   R_2 = \frac{10 \cdot 500\ \mathrm{nA}}{53 - 30} = 217.4\ \mathrm{nA}, \qquad
+   \varphi = \frac{28 - 25}{30 - 25} = 0.6, \qquad
+   R_1 = \frac{(11 - 0.6) \cdot 500\ \mathrm{nA}}{53 - 28} = 208.0\ \mathrm{nA}
+
+and the bench prints 217.391 and 208 nA. The true reading is 200 nA times 50 / 47.46, 210.7 nA, and a
+frame of 28 cycles is quantized to about 4 % at each end, which the 100 us and 320 us frames of the
+figures reduce to their budget.
+
+A second simulation of the packet
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The packet bench on the extracted pump chose code 16 at tt and measured 50.04 fC there, and the
+predicted step of bit 0 (0.40 fC) puts code 15 at about 49.6 fC. The transfer bench's effective
+packet at code 15 is 47.31 fC, 4.7 % lower, which is the in-loop loss described above and not a factor
+of two or a sign. On the schematic at ``ss_hot`` the two agree within 1.2 % (44.72 fC in the loop
+against the schematic prediction of 45.27 fC, in a run of the deck outside CI on commit bf93819 with
+Sparse 1.3, before the marks at the falling edges were added).
+
+Processor time
+^^^^^^^^^^^^^^
+
+The three corners took 35.3 processor-minutes in the sign-off run, against the plan's budget of 15 for
+the transfer bench. Most of it is the clocked cells: the clock toggles the comparator and the logic in
+every cycle whatever the current, and the 4.7 nA segment alone is about 40 % of the 111.6 us that a
+corner simulates. The budget is not met, and ``.ci/run`` still ends within its hour (see the closing
+figures of the issue that built the bench).
+
+Area
+----
+
+The sizing estimates each cell from its transistor tiles (width plus 2 um by length plus 2.6 um), the
+pump's unit array with its ring of dummies and the integration and Miller capacitors, times 1.6 for the
+routing inside the cell, and adds 40 % for the channel's rings, routing and pins, the share in the plan's
+area table. For the default specification it gives 11,726 um2 against the 16,812 um2 drawn, 30 % low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - estimate (um2)
+     - drawn (um2)
+   * - ``aru_integrator``
+     - 5,856
+     - 8,904
+   * - ``aru_pump``
+     - 837
+     - 1,824
+   * - ``aru_comp``
+     - 330
+     - 653
+   * - ``aru_logic``
+     - 1,352
+     - 1,755
+   * - ``aru_channel``
+     - 11,726
+     - 16,812
+
+The estimate misses the 20 % of the plan's rule for predictions in every cell, and
+``brief:proof:area_prediction`` stays open.

@@ -120,9 +120,12 @@ Second review of the plan
      - The offset must be measured, not bounded: ``R0`` comes from the continuous counter over consecutive
        zero-input frames, long enough (5 to 10 ms) to resolve about 10 pA. The transfer bench runs a case
        with 0.15 nA at ``IN``.
-     - Not covered yet. The calibration and the readout model (build step 2) and the transfer bench (build
-       step 3). The project's own row ``conversion_error_leakage`` holds the case and is open in
-       ``signoff/pending``.
+     - ``aruslope.calibration`` measures ``R0`` over 16 zero-input frames of 320 us, and its test of the
+       worked case shows 3 % low with ``R0`` = 0 and within 0.3 % with the measured offset. The transfer
+       bench's leakage segment finds 0.1499 nA of the 0.15 nA, and the project's row
+       ``conversion_error_leakage`` is met at 0.35, 0.73 and 0.22 % on the extracted channel (sign-off run
+       on commit 25f4666, channel notes). The planted fault ``offset_assumed_zero`` reads zero whatever the
+       frames hold, and the test of the worked case catches it.
    * - S2
      - ``C_int`` in series with the input capacitance loads the OTA output in every state. In the pump state
        with a 0.5 pF detector this adds about 0.48 pF to the 0.15 pF that the plan counted, and the
@@ -306,4 +309,23 @@ switch scheme of ``aru_pump`` was changed.
        the router's half copied mirrored onto the other.
      - The comparator bench on the extracted cell, -0.18 to -0.31 mV at the three corners in the sign-off
        run on commit b804b14 (comparator notes, Layout).
-
+   * - P16
+     - The transfer bench's first runs of the whole channel stopped with ngspice's time step too small, at a
+       clock edge, at every corner and with every solver and step tried, once in 10 to 100 us of simulated
+       time. The node named was an OTA bias node, but the collapses came in comparator decisions a few
+       millivolts from the trip point and at the start of a pump. Charge meters built from
+       current-controlled sources on the supplies made them far more frequent.
+     - medium
+     - The supply current is integrated from the source's own current, the deck places time-step marks
+       through every decision and every pump start, and a run whose step still collapses is run again with
+       the next of three fixed solver settings.
+     - The sign-off run on commit 25f4666 passed at all three corners on the first setting (channel notes,
+       Simulation).
+   * - P17
+     - In the loop, the effective packet at 4.7 nA is 3.7 to 6.8 % below the packet that the packet bench
+       measures into an ideal virtual ground at the same code. ``IN`` stands about 5 mV higher at the end of
+       a pump cycle than before it, which leaves plate B about 0.6 fC short, and the rest is not found.
+     - low
+     - None yet. The loss is the same from 4.7 to 200 nA, so the calibration takes it out as a gain error
+       and the conversion error is met, but the row ``packet_in_loop_prediction`` is open.
+     - The transfer bench on the extracted channel (channel notes, Results).

@@ -268,3 +268,80 @@ def test_spice_number(text, value):
 def test_spice_number_refuses_garble():
     with pytest.raises(transfer.TransferError, match="not a SPICE number"):
         transfer.spice_number("half a picofarad")
+
+
+# the deck's waveforms
+
+def write_waveforms(path, rows):
+    path.write_text("".join(" ".join(f"{time:.8e} {value:.8e}" for value in values) + "\n" for time, values in rows))
+
+
+def test_read_keeps_the_last_sample_of_a_repeated_time(tmp_path):
+    rows = [(index * 1e-9, [float(index)] * 6) for index in range(12)]
+    rows.insert(5, (4e-9, [99.0] * 6))
+    write_waveforms(tmp_path / "transfer.txt", rows)
+    times, signals = transfer.read(tmp_path / "transfer.txt")
+    assert len(times) == 12 and signals[0][4] == 99.0 and np.all(np.diff(times) > 0)
+
+
+@pytest.mark.parametrize("broken", ["backwards", "columns", "text", "missing", "nan"])
+def test_read_refuses_broken_waveforms(tmp_path, broken):
+    path = tmp_path / "transfer.txt"
+    rows = [(index * 1e-9, [1.0] * 6) for index in range(12)]
+    if broken == "backwards":
+        rows[6] = (2e-9, [1.0] * 6)
+    if broken == "nan":
+        rows[3] = (3e-9, [math.nan] * 6)
+    if broken != "missing":
+        write_waveforms(path, rows)
+    if broken == "columns":
+        path.write_text("\n".join("1 2 3 4" for _ in range(12)))
+    if broken == "text":
+        path.write_text("time value\n" * 12)
+    with pytest.raises(transfer.TransferError):
+        transfer.read(path)
+
+
+def test_mean_current_by_hand():
+    # a source that takes -2 uA for the first half and -6 uA for the second delivers 4 uA on average
+    times = np.array([0.0, 1e-6, 1e-6 + 1e-12, 2e-6])
+    current = np.array([-2e-6, -2e-6, -6e-6, -6e-6])
+    assert transfer.mean_current(times, current, 0.0, 2e-6) == pytest.approx(4e-6, rel=1e-5)
+    assert transfer.mean_current(times, current, 0.5e-6, 1e-6) == pytest.approx(2e-6)
+    with pytest.raises(transfer.TransferError, match="later end"):
+        transfer.mean_current(times, current, 1e-6, 1e-6)
+
+
+def test_netlist_kind():
+    schematic = ".subckt aru_channel IN PUMP\nXCINT SUM OUT cap_cmim w=60u l=60u\n.ends\n"
+    assert transfer.netlist_kind(schematic) == "schematic"
+    assert transfer.netlist_kind(schematic.replace(".ends", "C1 IN VSS 1.2f\n.ends")) == "layout"
+    with pytest.raises(transfer.TransferError, match="no aru_channel"):
+        transfer.netlist_kind(".subckt aru_pump IN\n.ends\n")
+
+
+def test_marks_sit_around_both_edges_and_rise():
+    times = [float(text[:-1]) for text in transfer.marks(2e-7, 1e-7)]
+    assert np.all(np.diff(times) > 0)
+    assert 49.0 in times and 54.0 in times and 101.0 in times and 108.0 in times and times[-1] < 200
+
+
+# the command
+
+def test_command_fails_once_every_solver_collapsed(monkeypatch, tmp_path, capsys):
+    netlist_file = tmp_path / "cells.spice"
+    netlist_file.write_text(".subckt aru_channel IN\n.ends\n")
+    for name, value in (("SIGNOFF_CORNER", "tt"), ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "header.spice"),
+                        ("SIGNOFF_NETLIST", str(netlist_file)), ("SIGNOFF_VDD", "3.3")):
+        monkeypatch.setenv(name, value)
+    calls = []
+
+    def collapse(command, cwd, stdout, stderr, env):
+        calls.append(env["OMP_NUM_THREADS"])
+        stdout.write("doAnalyses: TRAN:  Timestep too small; time = 1e-06\n")
+        return type("Done", (), {"returncode": 1})()
+
+    monkeypatch.setattr(transfer.subprocess, "run", collapse)
+    assert transfer.main([]) == 1
+    assert calls == ["1"] * len(transfer.SOLVERS)
+    assert "time step collapsed" in capsys.readouterr().err
