@@ -2,7 +2,6 @@
 
 import dataclasses
 import math
-import numbers
 
 from . import readout
 
@@ -22,25 +21,16 @@ class Calibration:
         return convert(reading, self.r0, self.g)
 
 
-# input checks
 def _number(value, name):
-    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
-        raise CalibrationError(f"{name} must be a finite number, not {value!r}")
-    return float(value)
+    return readout.number(value, name, CalibrationError)
 
 
 def _positive(value, name):
-    value = _number(value, name)
-    if value <= 0:
-        raise CalibrationError(f"{name} must be above zero, not {value!r}")
-    return value
+    return readout.positive(value, name, CalibrationError)
 
 
 def _whole(value, name, low):
-    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value) \
-            or value != math.floor(value) or value < low:
-        raise CalibrationError(f"{name} must be a whole number of at least {low}, not {value!r}")
-    return int(value)
+    return readout.whole(value, name, low, CalibrationError)
 
 
 def _least(passes, guess, low):

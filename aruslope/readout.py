@@ -28,28 +28,28 @@ class Series:
     resolution: float
 
 
-# input checks
-def _number(value, name):
+# input checks, shared with the calibration, which raises its own error
+def number(value, name, error=ReadoutError):
     if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise ReadoutError(f"{name} must be a number, not {value!r}")
+        raise error(f"{name} must be a number, not {value!r}")
     if not math.isfinite(value):
-        raise ReadoutError(f"{name} must be finite, not {value!r}")
+        raise error(f"{name} must be finite, not {value!r}")
     return float(value)
 
 
-def _positive(value, name):
-    value = _number(value, name)
+def positive(value, name, error=ReadoutError):
+    value = number(value, name, error)
     if value <= 0:
-        raise ReadoutError(f"{name} must be above zero, not {value!r}")
+        raise error(f"{name} must be above zero, not {value!r}")
     return value
 
 
-def _whole(value, name, low):
+def whole(value, name, low, error=ReadoutError):
     if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value) \
             or value != math.floor(value):
-        raise ReadoutError(f"{name} must be a whole number, not {value!r}")
+        raise error(f"{name} must be a whole number, not {value!r}")
     if value < low:
-        raise ReadoutError(f"{name} must be at least {low}, not {value!r}")
+        raise error(f"{name} must be at least {low}, not {value!r}")
     return int(value)
 
 
@@ -71,14 +71,14 @@ def _increasing(values, name, check):
 
 
 def _stamps(values):
-    return _increasing(values, "stamp", lambda value, name: _whole(value, name, 0))
+    return _increasing(values, "stamp", lambda value, name: whole(value, name, 0))
 
 
 def stamps(pump_edges, clock_edges):
-    clock = _increasing(clock_edges, "clock edge", _number)
+    clock = _increasing(clock_edges, "clock edge", number)
     if len(clock) < 2:
         raise ReadoutError(f"the clock needs at least two rising edges to give a period, not {len(clock)}")
-    pumps = _increasing(pump_edges, "pump edge", _number)
+    pumps = _increasing(pump_edges, "pump edge", number)
 
     period = clock[-1] - clock[-2]
     if pumps and pumps[0] < clock[0]:
@@ -96,14 +96,14 @@ def stamps(pump_edges, clock_edges):
 
 # frame windows
 def _windows(stamps, length, start, count):
-    length = _whole(length, "frame length", 1)
-    start = _whole(start, "frame start", 0)
+    length = whole(length, "frame length", 1)
+    start = whole(start, "frame start", 0)
     if count is None:
         if not stamps or stamps[-1] < start:
             raise ReadoutError(f"no pump is stamped at or after the frame start {start}, so the frame count must be given")
         count = (stamps[-1] - start) // length + 1
     else:
-        count = _whole(count, "frame count", 1)
+        count = whole(count, "frame count", 1)
 
     windows = []
     for index in range(count):
@@ -124,7 +124,7 @@ def frames(stamps, length, start=0, count=None):
 
 
 def _unit(packet, frequency):
-    return _positive(packet, "packet") * _positive(frequency, "clock frequency")
+    return positive(packet, "packet") * positive(frequency, "clock frequency")
 
 
 def restart(stamps, length, packet, frequency, start=0, count=None):
@@ -168,8 +168,8 @@ def continuous(stamps, length, packet, frequency, start=0, count=None):
 def series(stamps, start, stop, packet, frequency):
     unit = _unit(packet, frequency)
     stamps = _stamps(stamps)
-    start = _whole(start, "series start", 0)
-    stop = _whole(stop, "series stop", start + 1)
+    start = whole(start, "series start", 0)
+    stop = whole(stop, "series stop", start + 1)
 
     low, high = bisect.bisect_left(stamps, start), bisect.bisect_left(stamps, stop)
     pumps = high - low
@@ -188,11 +188,11 @@ def series(stamps, start, stop, packet, frequency):
 
 
 def train(current, packet, frequency, cycles, charge=0.0):
-    current = _number(current, "current")
-    packet = _positive(packet, "packet")
-    frequency = _positive(frequency, "clock frequency")
-    cycles = _whole(cycles, "cycle count", 1)
-    charge = _number(charge, "starting charge")
+    current = number(current, "current")
+    packet = positive(packet, "packet")
+    frequency = positive(frequency, "clock frequency")
+    cycles = whole(cycles, "cycle count", 1)
+    charge = number(charge, "starting charge")
     if current < 0:
         raise ReadoutError(f"current {current!r} A flows into IN, and the channel pumps only for current leaving it")
     full_scale = packet * frequency / 2
