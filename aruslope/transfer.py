@@ -196,28 +196,6 @@ def render(sizing, corner, output, solver=SOLVERS[0], **options):
     return values
 
 
-def read(path):
-    """The deck's waveforms. wrdata prints times to nine digits, which merges the sub-picosecond steps after a
-    breakpoint late in the run; of samples at one printed time the last is kept."""
-    path = Path(path)
-    if not path.is_file():
-        raise TransferError(f"{path} does not exist")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise TransferError(f"{path} is garbled ({error})") from None
-    if data.shape[0] < 10 or data.shape[1] != 12 or not np.all(np.isfinite(data)):
-        raise TransferError(f"{path} holds {data.shape[0]} rows of {data.shape[1]} columns, not six finite signals")
-    times = data[:, 0]
-    if any(not np.array_equal(times, data[:, 2 * index]) for index in range(1, 6)):
-        raise TransferError(f"{path} does not hold one time axis")
-    steps = np.diff(times)
-    if np.any(steps < 0):
-        raise TransferError(f"{path} runs backwards in time")
-    keep = np.append(steps > 0, True)
-    return times[keep], [data[keep, 2 * index + 1] for index in range(6)]
-
-
 # figures
 
 def decision_edges(clock_rises, pumps):
@@ -432,7 +410,7 @@ def main(argv=None):
     seconds = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
     try:
         kind = netlist_kind(Path(includes[1]).read_text())
-        times, signals = read(folder / "transfer.txt")
+        times, signals = waveforms.read(folder / "transfer.txt", 6, repeats=True)
         results = figures(sizing, corner, values["segments"], times, signals, spice_number(cdet_text), kind)
     except (TransferError, waveforms.WaveformError, readout.ReadoutError, calibration.CalibrationError, OSError) as error:
         print(f"transfer: {error}", file=sys.stderr)

@@ -10,8 +10,12 @@ class WaveformError(ValueError):
     pass
 
 
-def read(path, count, least_rows=10):
-    """Time and count signals from the time and value pairs that wrdata writes, one time axis for all."""
+def read(path, count, least_rows=10, repeats=False):
+    """Time and count signals from the time and value pairs that wrdata writes, one time axis for all.
+
+    wrdata prints times to nine digits, which late in a long run merges the sub-picosecond steps after a
+    breakpoint. With repeats, of the samples at one printed time the last is kept.
+    """
     path = Path(path)
     if not path.is_file():
         raise WaveformError(f"{path} does not exist")
@@ -22,11 +26,14 @@ def read(path, count, least_rows=10):
     if data.shape[0] < least_rows or data.shape[1] != 2 * count:
         raise WaveformError(f"{path} holds {data.shape[0]} rows of {data.shape[1]} columns, not {count} time and value pairs")
     times = data[:, 0]
-    if any(not np.array_equal(times, data[:, 2 * index]) for index in range(1, count)) or np.any(np.diff(times) <= 0):
+    gaps = np.diff(times)
+    if any(not np.array_equal(times, data[:, 2 * index]) for index in range(1, count)) \
+            or np.any(gaps < 0 if repeats else gaps <= 0):
         raise WaveformError(f"{path} does not hold one rising time axis")
     if not np.all(np.isfinite(data)):
         raise WaveformError(f"{path} holds values that are not finite")
-    return times, [data[:, 2 * index + 1] for index in range(count)]
+    keep = np.append(gaps > 0, True)
+    return times[keep], [data[keep, 2 * index + 1] for index in range(count)]
 
 
 def crossings(times, values, level, rising, start=-math.inf, stop=math.inf):

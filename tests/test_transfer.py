@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from aruslope import readout, spec, transfer
+from aruslope import readout, spec, transfer, waveforms
 
 TARGET = 50e-15
 FREQUENCY = 10e6
@@ -280,7 +280,7 @@ def test_read_keeps_the_last_sample_of_a_repeated_time(tmp_path):
     rows = [(index * 1e-9, [float(index)] * 6) for index in range(12)]
     rows.insert(5, (4e-9, [99.0] * 6))
     write_waveforms(tmp_path / "transfer.txt", rows)
-    times, signals = transfer.read(tmp_path / "transfer.txt")
+    times, signals = waveforms.read(tmp_path / "transfer.txt", 6, repeats=True)
     assert len(times) == 12 and signals[0][4] == 99.0 and np.all(np.diff(times) > 0)
 
 
@@ -298,8 +298,8 @@ def test_read_refuses_broken_waveforms(tmp_path, broken):
         path.write_text("\n".join("1 2 3 4" for _ in range(12)))
     if broken == "text":
         path.write_text("time value\n" * 12)
-    with pytest.raises(transfer.TransferError):
-        transfer.read(path)
+    with pytest.raises(waveforms.WaveformError):
+        waveforms.read(path, 6, repeats=True)
 
 
 def test_mean_current_by_hand():
