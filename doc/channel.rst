@@ -314,8 +314,7 @@ Processor time
 The three corners took 35.3 processor-minutes in the sign-off run, against the plan's budget of 15 for
 the transfer bench. Most of it is the clocked cells: the clock toggles the comparator and the logic in
 every cycle whatever the current, and the 4.7 nA segment alone is about 40 % of the 111.6 us that a
-corner simulates. The budget is not met, and ``.ci/run`` still ends within its hour (see the closing
-figures of the issue that built the bench).
+corner simulates. The budget is not met.
 
 Area
 ----
