@@ -264,9 +264,11 @@ the three corners, and the area row is met by the layout. The in-loop packet is 
 prediction and misses the 5 % row at tt and ``ff_cold``; it stays open in ``signoff/pending``.
 
 The in-loop packet is smaller than the packet bench's at the same code (about 49.6 fC at code 15 and
-tt). In these runs ``IN`` stands 6.3 to 6.5 mV above ``VINTREF`` at the end of each pump cycle, against
-1.2 to 1.4 mV before it, so plate B leaves the pump about 0.6 fC short, which the prediction leaves out.
-The rest of the difference, 1.3 to 2.8 fC, is not found yet. Because it is the same at every current
+tt). When the packet arrives, ``IN`` rings: it rises by 61 to 78 mV, falls to 26 to 33 mV below
+``VINTREF``, and when the pump opens at the end of the cycle it still stands 7.6 to 10.8 mV above
+``VINTREF``, against about 1.3 mV before the pump. Plate B therefore keeps 0.8 to 1.1 fC, which the
+prediction leaves out: the sizing models the settling of the pump state with one pole at the loop's
+crossover and finds microvolts. The rest of the difference, 1.1 to 2.3 fC, is not found yet. Because it is the same at every current
 (47.31 to 47.46 fC at tt from 4.7 to 200 nA), the calibration takes it out as a gain error, which is why
 the conversion error is met. The effective packet grows by 0.3 % from 4.7 to 200 nA at tt and by 0.65 % at
 ``ss_hot``. This is the ramp error at ``IN``, which the sizing predicts as 0.20 and 0.25 % at 200 nA, so at
@@ -304,9 +306,55 @@ A second simulation of the packet
 The packet bench on the extracted pump chose code 16 at tt and measured 50.04 fC there, and the
 predicted step of bit 0 (0.40 fC) puts code 15 at about 49.6 fC. The transfer bench's effective
 packet at code 15 is 47.31 fC, 4.7 % lower, which is the in-loop loss described above and not a factor
-of two or a sign. On the schematic at ``ss_hot`` the two agree within 1.2 % (44.72 fC in the loop
-against the schematic prediction of 45.27 fC, in a run of the deck outside CI on commit bf93819 with
-Sparse 1.3, before the marks at the falling edges were added).
+of two or a sign.
+
+The same command was run on the schematic outside CI on commit 63842f2, at the three corners, and every
+run passed on the first solver setting.
+
+.. list-table:: Transfer bench on the schematic
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ``ss_hot``
+     - ``ff_cold``
+   * - ``conv_err_pct``
+     - 0.084
+     - 0.27
+     - 0.14
+   * - ``conv_err_leak_pct``
+     - 0.16
+     - 0.25
+     - 0.085
+   * - ``inl_pct_fs``
+     - 0.007
+     - 0.031
+     - 0.012
+   * - effective packet at 4.7 nA (fC)
+     - 44.48
+     - 44.78
+     - 43.68
+   * - ``qeff_pred_dev_pct`` against the schematic prediction
+     - 1.3
+     - 1.1
+     - 1.9
+   * - ``idd_analog_ua``
+     - 6.84
+     - 6.52
+     - 7.33
+   * - ``idd_pred_dev_pct``
+     - 12.0
+     - 12.5
+     - 10.1
+   * - processor time (s)
+     - 549
+     - 499
+     - 601
+
+On the schematic the in-loop packet agrees with its prediction within 2 %, so the loss of the extracted
+channel comes mostly with the layout. The analog current reads low on the schematic and high on the
+layout. The sizing's comparator current counts a wiring allowance on every node, which the schematic
+lacks, and the extracted comparator draws more than even that allowance gives (comparator notes).
 
 Processor time
 ^^^^^^^^^^^^^^

@@ -323,8 +323,9 @@ switch scheme of ``aru_pump`` was changed.
        Simulation).
    * - P17
      - In the loop, the effective packet at 4.7 nA is 3.7 to 6.8 % below the packet that the packet bench
-       measures into an ideal virtual ground at the same code. ``IN`` stands about 5 mV higher at the end of
-       a pump cycle than before it, which leaves plate B about 0.6 fC short, and the rest is not found.
+       measures into an ideal virtual ground at the same code. ``IN`` rings after each packet and stands 7.6 to
+       10.8 mV above ``VINTREF`` when the pump opens, so plate B keeps 0.8 to 1.1 fC, where the sizing's
+       one-pole settling predicts microvolts. The other 1.1 to 2.3 fC are not found.
      - low
      - None yet. The loss is the same from 4.7 to 200 nA, so the calibration takes it out as a gain error
        and the conversion error is met, but the row ``packet_in_loop_prediction`` is open.
