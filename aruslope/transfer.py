@@ -170,8 +170,6 @@ def context(sizing, corner, includes=(), vdd=3.3, cdet="0.5p"):
         "release_end": nanoseconds(release + edge),
         "signal": steps(found, "current"),
         "leakage": steps(found, "leakage"),
-        "trtol": SOLVERS[0]["trtol"],
-        "solver": SOLVERS[0]["solver"],
         "marks": marks(found[-1]["stop"], period),
         "step": nanoseconds(period / 1000),
         "stop": nanoseconds(found[-1]["stop"]),
@@ -188,12 +186,6 @@ def marks(stop, period):
         found = [falling + offset * 1e-9 for offset in FALLING_MARKS] + [rising + offset * 1e-9 for offset in MARKS]
         times += [nanoseconds(time) for time in found if 0 < time < stop]
     return times
-
-
-def render(sizing, corner, output, solver=SOLVERS[0], **options):
-    values = {**context(sizing, corner, **options), **solver}
-    netlist.write(netlist.environment().get_template("transfer.sp.j2").render(**values), output)
-    return values
 
 
 # figures
@@ -386,15 +378,18 @@ def main(argv=None):
     except (KeyError, ValueError) as error:
         print(f"transfer: the sign-off environment lacks {error}", file=sys.stderr)
         return 2
+    try:
+        sizing = sizing_module.load("build/sizing.json")
+        values = context(sizing, corner, includes=includes, vdd=vdd, cdet=cdet_text)
+    except (TransferError, sizing_module.SizingError, KeyError) as error:
+        print(f"transfer: {error}", file=sys.stderr)
+        return 2
+    (folder / "segments.json").write_text(json.dumps(values["segments"], indent=1) + "\n")
+
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     for attempt, solver in enumerate(SOLVERS, 1):
-        try:
-            sizing = sizing_module.load("build/sizing.json")
-            values = render(sizing, corner, folder / "transfer.sp", solver, includes=includes, vdd=vdd, cdet=cdet_text)
-            (folder / "segments.json").write_text(json.dumps(values["segments"], indent=1) + "\n")
-        except (TransferError, sizing_module.SizingError, KeyError) as error:
-            print(f"transfer: {error}", file=sys.stderr)
-            return 2
+        deck = netlist.environment().get_template("transfer.sp.j2").render(**values, **solver)
+        netlist.write(deck, folder / "transfer.sp")
         (folder / "transfer.txt").unlink(missing_ok=True)
         with open(folder / f"ngspice_{attempt}.log", "w") as log:
             status = subprocess.run(["ngspice", "-b", "transfer.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
