@@ -70,6 +70,12 @@ def nanoseconds(value):
     return f"{round(value * 1e9, 4):g}n"
 
 
+def clock_pulse(period, edge):
+    """Times of a PULSE source for CK that rises half a period into every cycle."""
+    return {"period": nanoseconds(period), "half": nanoseconds(period / 2), "edge": nanoseconds(edge),
+            "high": nanoseconds(period / 2 - edge)}
+
+
 def packet_context(sizing, cell_include="../netlist/aru_pump.spice", vdd=3.3):
     packet = sizing["packet"]
     if "settle" not in packet:
@@ -180,10 +186,7 @@ def comparator_context(sizing, cell_include="../netlist/aru_comp.spice", vdd=3.3
         "vdd": vdd,
         "threshold": f"{comparator['threshold']['VINTTH']:g}",
         "load": f"{comparator['load']:.4g}",
-        "period": nanoseconds(period),
-        "half": nanoseconds(period / 2),
-        "edge": nanoseconds(edge),
-        "high": nanoseconds(period / 2 - edge),
+        **clock_pulse(period, edge),
         "changes": changes,
         "overdrive": f"{comparator['overdrive']:g}",
         "search_range": f"{SEARCH_SPAN * comparator['threshold']['limit']:.6g}",
@@ -233,10 +236,7 @@ def logic_context(sizing, cell_include="../netlist/aru_logic.spice", vdd=3.3):
     return {
         "cell_include": cell_include,
         "vdd": vdd,
-        "period": nanoseconds(period),
-        "half": nanoseconds(period / 2),
-        "edge": nanoseconds(edge),
-        "high": nanoseconds(period / 2 - edge),
+        **clock_pulse(period, edge),
         "comp_start": "{vdd}",
         "comp_points": comp_points,
         "rstn_start": "0",

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import calibration, netlist, readout, waveforms
+from . import benches, calibration, netlist, readout, waveforms
 
 # Leakage at IN of the second review of the plan (finding S1), which the calibration must measure.
 LEAKAGE = 0.15e-9
@@ -161,10 +161,7 @@ def context(sizing, corner, includes=(), vdd=3.3, cdet="0.5p"):
         "threshold": f"{sizing['comparator']['threshold']['VINTTH']:g}",
         "bias_current": f"{sizing['bias_current']:g}",
         "pump_load": f"{sizing['logic']['external_loads']['PUMP']:.4g}",
-        "period": nanoseconds(period),
-        "half": nanoseconds(period / 2),
-        "edge": nanoseconds(edge),
-        "high": nanoseconds(period / 2 - edge),
+        **benches.clock_pulse(period, edge),
         "ramp": nanoseconds(period),
         "release": nanoseconds(release),
         "release_end": nanoseconds(release + edge),
