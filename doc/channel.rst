@@ -362,7 +362,9 @@ Processor time
 The three corners took 35.3 processor-minutes in the sign-off run, against the plan's budget of 15 for
 the transfer bench. Most of it is the clocked cells: the clock toggles the comparator and the logic in
 every cycle whatever the current, and the 4.7 nA segment alone is about 40 % of the 111.6 us that a
-corner simulates. The budget is not met.
+corner simulates. The budget is not met. A whole ``.ci/run`` on a clean clone of commit 63842f2, with an
+empty ``HOME`` and two cores, took 2684 s of wall time and 81.1 processor-minutes, against its limits of
+60 minutes and 100 processor-minutes; the transfer bench took 37.6 of them.
 
 Area
 ----
