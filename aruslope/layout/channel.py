@@ -49,7 +49,6 @@ class Channel(Generator):
 
     def __init__(self, circuit, netlist_path):
         super().__init__(circuit)
-        self.netlist_path = netlist_path
         self.instances = {}
         for model in PARTS:
             found = circuit.of_model(model)
@@ -59,10 +58,12 @@ class Channel(Generator):
         others = sorted({device.model for device in circuit.devices} - set(PARTS))
         if others:
             raise LayoutError(f"{circuit.name} holds {', '.join(others)}, which the channel does not place")
+        self.outsides = {}
         for model, instance in self.instances.items():
             pins = schematic.read(netlist_path, model).pins
             if len(instance.nets) != len(pins):
                 raise LayoutError(f"{instance.name} joins {len(instance.nets)} nets, and {model} has {len(pins)} pins")
+            self.outsides[model] = dict(zip(pins, instance.nets))
         joined = {net for instance in self.instances.values() for net in instance.nets}
         loose = [pin for pin in circuit.pins if pin not in joined]
         if loose:
@@ -73,8 +74,7 @@ class Channel(Generator):
         self.pins = {}
 
     def outside(self, model):
-        instance = self.instances[model]
-        return dict(zip(schematic.read(self.netlist_path, model).pins, instance.nets))
+        return self.outsides[model]
 
     # subcells
 
