@@ -422,14 +422,24 @@ def size(spec, packet, corners, folder, choices=Choices()):
         f"{spec.current_max:g} A inside the analog current row")
 
 
-def slew_rate(candidate, corner_name):
-    """Follower slew of the reset state on a rising step, the lower of the first stage into C_c and M7 into OUT."""
+def slew_parts(candidate, corner_name):
+    """What sets the follower slew of the reset state: both stage currents, C_c, and OUT's load besides the detector."""
     stage = candidate.stage
     design = candidate.designs[corner_name]
-    compensation_capacitance = design["compensation"]["capacitance"]
-    output = (design["output_allowance"] + stage.spec.detector_max + stage.operating[corner_name].switch_cap
-              + stage.operating[corner_name].points["M1"]["cgs"])
-    return min(stage.flows["tail"] / compensation_capacitance, stage.flows["second"] / (output + compensation_capacitance))
+    operating = stage.operating[corner_name]
+    return {"tail": stage.flows["tail"], "second": stage.flows["second"],
+            "compensation_capacitance": design["compensation"]["capacitance"],
+            "output_load": design["output_allowance"] + operating.switch_cap + operating.points["M1"]["cgs"]}
+
+
+def follower_slew(parts, detector):
+    """Follower slew on a rising step, the lower of the first stage into C_c and M7 into OUT with the detector on it."""
+    compensation = parts["compensation_capacitance"]
+    return min(parts["tail"] / compensation, parts["second"] / (parts["output_load"] + detector + compensation))
+
+
+def slew_rate(candidate, corner_name):
+    return follower_slew(slew_parts(candidate, corner_name), candidate.stage.spec.detector_max)
 
 
 def residue(candidate, corner_name, results):
@@ -487,6 +497,7 @@ def report(candidate, results):
                        design["cint"]["capacitance"], gm1, packet["target"]),
             "residue": residue(candidate, name, results),
             "slew_rate": slew_rate(candidate, name),
+            "slew": slew_parts(candidate, name),
             "nodes": {"D1": operating.d1, "TAIL": operating.tail, "VBP": operating.vbp, "OUT": operating.output},
             "loop": [{key: result[key] for key in ("detector", "state", "crossover", "phase_margin")}
                      for result in results if result["corner"] == name],

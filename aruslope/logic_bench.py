@@ -82,6 +82,24 @@ def level_at(times, values, when, level):
     return float(np.interp(when, times, values)) >= level
 
 
+def missed_recharges(times, signals, pumps, clock_falls, clock_rises, level):
+    """Pumps whose next cycle is not a recharge cycle, read at that cycle's mid-cycle CK edge: the recharge drives
+    closed, and the pump drive and PUMP low."""
+    missed = 0
+    for when in pumps:
+        before = [fall for fall in clock_falls if fall <= when]
+        after = [fall for fall in clock_falls if fall > when]
+        if not before or len(after) < 2:
+            raise LogicBenchError(f"the pump at {when * 1e9:.2f} ns has no whole cycle after it in the run")
+        middle = [rise for rise in clock_rises if after[0] < rise < after[1]]
+        if len(middle) != 1:
+            raise LogicBenchError(f"the cycle after the pump at {when * 1e9:.2f} ns has {len(middle)} rising CK edges")
+        recharge = (level_at(times, signals["RECH_EN"], middle[0], level) and not level_at(times, signals["RECH_ENB"], middle[0], level)
+                    and not level_at(times, signals["PUMP_EN"], middle[0], level) and not level_at(times, signals["PUMP"], middle[0], level))
+        missed += not recharge
+    return missed
+
+
 def measure(times, signals, windows, vdd):
     """Pump counts per window, missed recharges, reset faults, the least non-overlap and the worst latency."""
     level = vdd / 2
@@ -90,21 +108,8 @@ def measure(times, signals, windows, vdd):
     pumps = waveforms.crossings(times, signals["PUMP"], level, True)
     counts = {name: sum(1 for when in pumps if start <= when < stop) for name, (start, stop) in windows.items()}
 
-    # the cycle after each pump must be a recharge cycle, read at its mid-cycle CK edge
-    missed = 0
-    latencies = []
-    for when in pumps:
-        before = [fall for fall in clock_falls if fall <= when]
-        after = [fall for fall in clock_falls if fall > when]
-        if not before or len(after) < 2:
-            raise LogicBenchError(f"the pump at {when * 1e9:.2f} ns has no whole cycle after it in the run")
-        latencies.append((when - before[-1], when))
-        middle = [rise for rise in clock_rises if after[0] < rise < after[1]]
-        if len(middle) != 1:
-            raise LogicBenchError(f"the cycle after the pump at {when * 1e9:.2f} ns has {len(middle)} rising CK edges")
-        recharge = (level_at(times, signals["RECH_EN"], middle[0], level) and not level_at(times, signals["RECH_ENB"], middle[0], level)
-                    and not level_at(times, signals["PUMP_EN"], middle[0], level) and not level_at(times, signals["PUMP"], middle[0], level))
-        missed += not recharge
+    missed = missed_recharges(times, signals, pumps, clock_falls, clock_rises, level)
+    latencies = [(when - [fall for fall in clock_falls if fall <= when][-1], when) for when in pumps]
 
     # in reset every mid-cycle edge must see the reset on, the recharge closed and the pump open
     faults = 0

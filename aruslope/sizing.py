@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import area, benches, comparator, gmid, integrator, kit, logic, spec as specification, timing, transfer
+from . import area, benches, comparator, gmid, integrator, kit, logic, overload, spec as specification, startup, timing, transfer
 
 GRID = 10e-9
 MIM_MIN_SIDE = 1.14e-6
@@ -360,6 +360,11 @@ def run(spec_path, limits_path, output, tables="build/gmid"):
         **clocked,
         "transfer": transfer.predict(spec, packet, loop, clocked["analog_current"]),
     }
+    try:
+        result["startup"] = startup.predict(spec, result, corners, tables)
+        result["overload"] = overload.predict(spec, result)
+    except startup.StartupError as error:
+        raise SizingError(f"{spec.source}: {error}") from None
     result["area"] = area.estimate(result)
     output = Path(output)
     output.parent.mkdir(parents=True, exist_ok=True)

@@ -34,6 +34,7 @@ SOLVERS = ({"trtol": 7, "solver": "klu"}, {"trtol": 30, "solver": "klu"}, {"trto
 MARKS = (-1, -0.5, 0.1, 0.2, 0.35, 0.75, 1.0, 1.5, 2, 3, 4)
 FALLING_MARKS = (1, 2, 3, 4, 5, 6, 8)
 TRIM_LOW, TRIM_HIGH = "0", "{vdd}"
+VECTORS = ("v(CK)", "v(PUMP)", "v(xdut.out)", "v(IN)", "i(VAVDD)", "i(VDVDD)")
 
 
 class TransferError(ValueError):
@@ -139,7 +140,9 @@ def steps(found, key):
     return points
 
 
-def context(sizing, corner, includes=(), vdd=3.3, cdet="0.5p"):
+def channel_values(sizing, corner, includes, vdd, cdet):
+    """Values of the channel deck that every command bench shares: the cell, its supplies, references, trim code
+    and clock, at the corner's predicted code."""
     transfer = sizing["transfer"]
     if corner not in transfer["corners"]:
         raise TransferError(f"the sizing predicts no trim code at corner {corner}")
@@ -147,8 +150,6 @@ def context(sizing, corner, includes=(), vdd=3.3, cdet="0.5p"):
     bits = sizing["packet"]["trim_bits"]
     period = 1 / sizing["clock_frequency"]
     edge = sizing["comparator"]["clock_edge"]
-    found = segments(sizing)
-    release = found[0]["start"]
     return {
         "corner": corner,
         "includes": list(includes),
@@ -158,19 +159,42 @@ def context(sizing, corner, includes=(), vdd=3.3, cdet="0.5p"):
         "trim_pins": [f"TRIM{bit}" for bit in range(bits)],
         "trim": [(f"TRIM{bit}", TRIM_HIGH if code >> bit & 1 else TRIM_LOW) for bit in range(bits)],
         "references": sizing["packet"]["references"],
+        "reference_steps": [],
         "threshold": f"{sizing['comparator']['threshold']['VINTTH']:g}",
         "bias_current": f"{sizing['bias_current']:g}",
         "pump_load": f"{sizing['logic']['external_loads']['PUMP']:.4g}",
         **benches.clock_pulse(period, edge),
         "ramp": nanoseconds(period),
-        "release": nanoseconds(release),
-        "release_end": nanoseconds(release + edge),
-        "signal": steps(found, "current"),
-        "leakage": steps(found, "leakage"),
-        "marks": marks(found[-1]["stop"], period),
         "step": nanoseconds(period / 1000),
-        "stop": nanoseconds(found[-1]["stop"]),
         "max_step": nanoseconds(period / 5),
+    }
+
+
+def context(sizing, corner, includes=(), vdd=3.3, cdet="0.5p"):
+    values = channel_values(sizing, corner, includes, vdd, cdet)
+    period = 1 / sizing["clock_frequency"]
+    found = segments(sizing)
+    release = found[0]["start"]
+    return {
+        **values,
+        "bench": "transfer",
+        "title": "aru_channel with its input current stepped from zero to full scale, PUMP and CK written for the "
+                 "readout model",
+        "reset_comment": ["CK rises half a period into every cycle. RSTN is held low until the integrator has slewed "
+                          "to VINTREF,",
+                          "and released a quarter period after a falling edge, away from the edge on which the logic "
+                          "samples."],
+        "reset": [f"{nanoseconds(release)} 0", f"{nanoseconds(release + sizing['comparator']['clock_edge'])} {{vdd}}"],
+        "inputs": [
+            {"name": "IIN", "points": steps(found, "current"),
+             "comment": ["The signal leaves IN, as the sensor's electrons do. The leakage source carries 0.15 nA in its "
+                         "own", "segment only."]},
+            {"name": "ILEAK", "points": steps(found, "leakage"), "comment": []},
+        ],
+        "marks": marks(found[-1]["stop"], period),
+        "stop": nanoseconds(found[-1]["stop"]),
+        "vectors": list(VECTORS),
+        "output": "transfer.txt",
         "segments": found,
     }
 
@@ -205,6 +229,13 @@ def packet_from_balance(current, times, charges):
     if len(times) < 2:
         raise TransferError("a charge balance needs at least two pumps")
     return (current * (times[-1] - times[0]) - (charges[-1] - charges[0])) / (len(times) - 1)
+
+
+def integrator_charge(times, out, vin, capacitance, cdet, at):
+    """Charge that has left IN and sits on C_int and the detector, at the times given."""
+    at = np.asarray(at)
+    inside = np.interp(at, times, vin)
+    return capacitance * (np.interp(at, times, out) - inside) - cdet * inside
 
 
 def drift_current(times, charges):
@@ -307,9 +338,7 @@ def figures(sizing, corner, found, times, signals, cdet, kind="layout"):
     capacitance = predicted["integration_capacitance"]
 
     def charge(at):
-        at = np.asarray(at)
-        inside = np.interp(at, times, vin)
-        return capacitance * (np.interp(at, times, out) - inside) - cdet * inside
+        return integrator_charge(times, out, vin, capacitance, cdet, at)
 
     results, packets, spans = {}, {}, {}
     for segment in found:
@@ -362,48 +391,65 @@ def figures(sizing, corner, found, times, signals, cdet, kind="layout"):
 
 # the command that signoff runs at each corner
 
+def signoff_environment():
+    """Corner, run folder, includes, supply and detector capacitance that signoff hands a command bench."""
+    environment = os.environ
+    try:
+        return {"corner": environment["SIGNOFF_CORNER"], "folder": Path(environment["SIGNOFF_DIR"]),
+                "includes": [environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]],
+                "vdd": float(environment["SIGNOFF_VDD"]), "cdet": environment.get("SIGNOFF_CDET", "0.5p")}
+    except (KeyError, ValueError) as error:
+        raise TransferError(f"the sign-off environment lacks {error}") from None
+
+
+def run_deck(folder, values):
+    """Render and run a channel deck, each solver setting in turn until one runs through without its time step
+    collapsing. Returns the number of runs and their processor seconds, or None where every run failed."""
+    bench = values["bench"]
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    for attempt, solver in enumerate(SOLVERS, 1):
+        deck = netlist.environment().get_template("channel.sp.j2").render(**values, **solver)
+        netlist.write(deck, folder / f"{bench}.sp")
+        (folder / values["output"]).unlink(missing_ok=True)
+        with open(folder / f"ngspice_{attempt}.log", "w") as log:
+            status = subprocess.run(["ngspice", "-b", f"{bench}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                    env={**os.environ, "OMP_NUM_THREADS": "1"}).returncode
+        collapsed = "Timestep too small" in (folder / f"ngspice_{attempt}.log").read_text(errors="replace")
+        if not status and not collapsed:
+            after = resource.getrusage(resource.RUSAGE_CHILDREN)
+            return attempt, after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+        print(f"{bench}: run {attempt} ({solver['solver']}, trtol {solver['trtol']}) ended with status {status}"
+              + (", its time step collapsed" if collapsed else ""), file=sys.stderr)
+        if not collapsed:
+            return None
+    return None
+
+
 def main(argv=None):
     from . import sizing as sizing_module
 
-    environment = os.environ
     try:
-        corner = environment["SIGNOFF_CORNER"]
-        folder = Path(environment["SIGNOFF_DIR"])
-        includes = [environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]]
-        vdd = float(environment["SIGNOFF_VDD"])
-        cdet_text = environment.get("SIGNOFF_CDET", "0.5p")
-    except (KeyError, ValueError) as error:
-        print(f"transfer: the sign-off environment lacks {error}", file=sys.stderr)
+        run = signoff_environment()
+    except TransferError as error:
+        print(f"transfer: {error}", file=sys.stderr)
         return 2
+    folder, includes, cdet_text = run["folder"], run["includes"], run["cdet"]
     try:
         sizing = sizing_module.load("build/sizing.json")
-        values = context(sizing, corner, includes=includes, vdd=vdd, cdet=cdet_text)
+        values = context(sizing, run["corner"], includes=includes, vdd=run["vdd"], cdet=cdet_text)
     except (TransferError, sizing_module.SizingError, KeyError) as error:
         print(f"transfer: {error}", file=sys.stderr)
         return 2
     (folder / "segments.json").write_text(json.dumps(values["segments"], indent=1) + "\n")
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    for attempt, solver in enumerate(SOLVERS, 1):
-        deck = netlist.environment().get_template("transfer.sp.j2").render(**values, **solver)
-        netlist.write(deck, folder / "transfer.sp")
-        (folder / "transfer.txt").unlink(missing_ok=True)
-        with open(folder / f"ngspice_{attempt}.log", "w") as log:
-            status = subprocess.run(["ngspice", "-b", "transfer.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                    env={**os.environ, "OMP_NUM_THREADS": "1"}).returncode
-        collapsed = "Timestep too small" in (folder / f"ngspice_{attempt}.log").read_text(errors="replace")
-        if not status and not collapsed:
-            break
-        print(f"transfer: run {attempt} ({solver['solver']}, trtol {solver['trtol']}) ended with status {status}"
-              + (", its time step collapsed" if collapsed else ""), file=sys.stderr)
-        if not collapsed or attempt == len(SOLVERS):
-            return 1
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    done = run_deck(folder, values)
+    if done is None:
+        return 1
+    attempt, seconds = done
     try:
         kind = netlist_kind(Path(includes[1]).read_text())
-        times, signals = waveforms.read(folder / "transfer.txt", 6, repeats=True)
-        results = figures(sizing, corner, values["segments"], times, signals, spice_number(cdet_text), kind)
+        times, signals = waveforms.read(folder / "transfer.txt", len(VECTORS), repeats=True)
+        results = figures(sizing, run["corner"], values["segments"], times, signals, spice_number(cdet_text), kind)
     except (TransferError, waveforms.WaveformError, readout.ReadoutError, calibration.CalibrationError, OSError) as error:
         print(f"transfer: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,271 @@
+"""Start-up bench of aru_channel: the first pump after reset, regular pumping after it, and the follower slew."""
+
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import comparator, follower, gmid, transfer, waveforms
+from .timing import NMOS
+from .transfer import TransferError, nanoseconds
+
+# VINTREF step of the slew measurement, and the shares of it between which the slew is timed
+REFERENCE_STEP = 0.3
+SLEW_SHARES = (0.2, 0.8)
+# Pumps after the first that must come at the input's rate, their mean interval within this share of the
+# predicted one. The run before the second reset allows the same share on the first pump and every interval.
+REGULAR_PUMPS = 8
+INTERVAL_TOLERANCE = 0.2
+# the follower counts as settled within this share of the step, and the run allows this multiple of that time
+SETTLED = 0.02
+SETTLE_MARGIN = 2
+# the step starts this share of a period after a rising CK edge, once the decision's kick has passed
+STEP_PHASE = 0.25
+VECTORS = ("v(CK)", "v(PUMP)", "v(RSTN)", "v(VINTREF)", "v(xdut.out)", "v(IN)")
+
+
+class StartupError(TransferError):
+    pass
+
+
+# predictions
+
+def first_pump(capacitance, swing, frequency, current_max, latency):
+    """Whole periods from the release to the last low decision, the input that puts the crossing of VINTTH half a
+    period after that decision at no more than current_max, and the time of the first pump: decided on the rising
+    edge after the crossing and taken by the logic on the falling edge half a period later."""
+    cycles = math.ceil(capacitance * swing * frequency / current_max - 0.5)
+    if cycles < 2:
+        raise StartupError(f"the integrator crosses VINTTH {capacitance * swing * frequency / current_max:.2f} periods "
+                           f"after a reset at the largest current, too soon for a crossing in mid-period")
+    current = capacitance * swing * frequency / (cycles + 0.5)
+    return cycles, current, (cycles + 1.5) / frequency + latency
+
+
+def follower_step(integrator, corner, tables, detector, step=REFERENCE_STEP, shares=SLEW_SHARES):
+    """The slope between the two shares of the step, as the bench measures it, and the time after which the
+    modelled OUT stays within SETTLED of the step around its final value."""
+    try:
+        times, out = follower.step_response(integrator, corner.name, corner.vdd, tables, detector, step)
+        measured = follower.slope(times, out, step, shares)
+    except (follower.FollowerError, gmid.TableError) as error:
+        raise StartupError(f"start-up: {error}") from None
+    outside = np.nonzero(np.abs(out - out[-1]) > SETTLED * step)[0]
+    return {"detector": detector, "slope": measured, "peak": float(np.max(out)),
+            "settled": float(times[outside[-1] + 1] if len(outside) else times[0])}
+
+
+def predict(spec, sizing, corners, folder):
+    """First pump after reset and the follower slope at every corner, and the input that puts the crossing of VINTTH
+    in mid-period."""
+    try:
+        tables = gmid.corner_tables(corners, folder)
+    except gmid.TableError as error:
+        raise StartupError(f"start-up: {error}") from None
+    integrator, packet = sizing["integrator"], sizing["packet"]
+    reference = packet["references"]["VINTREF"]
+    threshold = sizing["comparator"]["threshold"]["VINTTH"]
+    period = 1 / spec.clock_frequency
+    found = {}
+    for corner in corners:
+        name = corner.name
+        values = integrator["corners"][name]
+        capacitance = values["integration_capacitance"]
+        pedestal = comparator.reset_pedestal(integrator, corner, tables[name][NMOS], reference)
+        swing = threshold - reference - pedestal
+        latency = sizing["logic"]["corners"][name]["latency"]
+        cycles, current, first = first_pump(capacitance, swing, spec.clock_frequency, spec.current_max, latency)
+        loop_packets = sizing["transfer"]["corners"][name]
+        found[name] = {
+            "integration_capacitance": capacitance,
+            "reset_pedestal": pedestal,
+            "swing": swing,
+            "ramp_cycles": cycles,
+            "current": current,
+            "crossing": (cycles + 0.5) * period,
+            "latency": latency,
+            "first_pump": first,
+            "pump_interval": {kind: loop_packets[key] * spec.clock_frequency / current
+                              for kind, key in (("layout", "packet_in_loop"), ("schematic", "packet_in_loop_schematic"))},
+            "slew": [follower_step(integrator, corner, tables[name], detector)
+                     for detector in (spec.detector_min, spec.detector_max)],
+        }
+    return {"reference_step": REFERENCE_STEP, "slew_shares": list(SLEW_SHARES), "regular_pumps": REGULAR_PUMPS,
+            "interval_tolerance": INTERVAL_TOLERANCE, "corners": found}
+
+
+def slope_at(predicted, detector):
+    for entry in predicted["slew"]:
+        if math.isclose(entry["detector"], detector, rel_tol=1e-3):
+            return entry["slope"]
+    raise StartupError(f"the sizing predicts no follower slew with {detector:g} F on IN")
+
+
+# the deck
+
+def timeline(sizing, corner, kind="layout"):
+    """Release, end of the regular pumps, the second reset, the VINTREF step and the end of the run."""
+    section = sizing["startup"]
+    if corner not in section["corners"]:
+        raise StartupError(f"the sizing predicts no start-up at corner {corner}")
+    predicted = section["corners"][corner]
+    period = 1 / sizing["clock_frequency"]
+    release = (transfer.reset_cycles(sizing) + 0.5) * period
+    late = 1 + INTERVAL_TOLERANCE
+    running = late * (predicted["first_pump"] + (REGULAR_PUMPS + 1) * predicted["pump_interval"][kind] * period)
+    again = (math.ceil((release + running) / period) + 0.25) * period
+    settled = SETTLE_MARGIN * max(entry["settled"] for entry in predicted["slew"])
+    step = (math.ceil(again / period) + math.ceil(settled / period) + 0.5 + STEP_PHASE) * period
+    stop = step + math.ceil(settled / period) * period
+    return {"release": release, "running_end": release + running, "reset_again": again, "step": step, "stop": stop}
+
+
+def context(sizing, corner, includes=(), vdd=3.3, cdet="0.5p", kind="layout"):
+    values = transfer.channel_values(sizing, corner, includes, vdd, cdet)
+    times = timeline(sizing, corner, kind)
+    predicted = sizing["startup"]["corners"][corner]
+    period = 1 / sizing["clock_frequency"]
+    edge = sizing["comparator"]["clock_edge"]
+    reference = sizing["packet"]["references"]["VINTREF"]
+    release, again, step = times["release"], times["reset_again"], times["step"]
+    return {
+        **values,
+        "bench": "startup",
+        "title": "aru_channel released from reset into a steady input, then a VINTREF step with RSTN low",
+        "reset_comment": ["CK rises half a period into every cycle. RSTN is released with a rising CK edge, half a "
+                          "period after the",
+                          "falling edge on which the logic samples, and pulled low again a quarter period after a "
+                          "falling edge."],
+        "reset": [f"{nanoseconds(release)} 0", f"{nanoseconds(release + edge)} {{vdd}}",
+                  f"{nanoseconds(again)} {{vdd}}", f"{nanoseconds(again + edge)} 0"],
+        "reference_steps": [f"{nanoseconds(step)} {reference:g}", f"{nanoseconds(step + edge)} {reference + REFERENCE_STEP:g}"],
+        "inputs": [{"name": "IIN", "points": [f"{values['ramp']} {predicted['current']:.6g}"],
+                    "comment": ["The signal leaves IN from the power-up on. Its value puts the crossing of VINTTH half a "
+                                "period", "after a rising CK edge."]}],
+        "marks": transfer.marks(times["stop"], period),
+        "stop": nanoseconds(times["stop"]),
+        "vectors": list(VECTORS),
+        "output": "startup.txt",
+        "timeline": times,
+    }
+
+
+# figures
+
+def regular(pumps, widths, period, interval, count=REGULAR_PUMPS, tolerance=INTERVAL_TOLERANCE):
+    """Whether at least count pumps follow the first at the input's rate: their mean interval within tolerance of
+    the predicted one, none closer than the two periods of a pump and its recharge or further apart than twice the
+    predicted interval and a period, and every pump over within one and a half periods."""
+    if len(pumps) < count + 1:
+        return False
+    cycles = [round((later - earlier) / period) for earlier, later in zip(pumps, pumps[1:])]
+    mean = (pumps[-1] - pumps[0]) / period / (len(pumps) - 1)
+    return (abs(mean / interval - 1) <= tolerance and min(cycles) >= 2 and max(cycles) <= 2 * interval + 1
+            and all(width < 1.5 * period for width in widths))
+
+
+def slope(times, reference, out, shares=SLEW_SHARES, least_step=REFERENCE_STEP / 2, after=0.0):
+    """Mean slope of OUT between two shares of the VINTREF step that follows the time after."""
+    before = float(np.interp(after, times, reference))
+    final = float(reference[-1])
+    step = final - before
+    if step < least_step:
+        raise StartupError(f"VINTREF steps by {step * 1e3:.1f} mV after {after * 1e9:.1f} ns, not by at least "
+                           f"{least_step * 1e3:.0f} mV")
+    starts = waveforms.crossings(times, reference, before + step / 2, True, start=after)
+    if not starts:
+        raise StartupError("VINTREF never crosses the middle of its step")
+    base = float(np.interp(starts[0], times, out))
+    found = []
+    for share in shares:
+        crossing = waveforms.crossings(times, out, base + share * step, True, start=starts[0])
+        if not crossing:
+            raise StartupError(f"OUT never reaches {100 * share:g} % of the VINTREF step")
+        found.append(crossing[0])
+    if not found[1] > found[0]:
+        raise StartupError("OUT reaches the upper share of the step before the lower one")
+    return (shares[1] - shares[0]) * step / (found[1] - found[0])
+
+
+def figures(sizing, corner, times, signals, cdet, kind="layout"):
+    section = sizing["startup"]
+    if corner not in section["corners"]:
+        raise StartupError(f"the sizing predicts no start-up at corner {corner}")
+    predicted = section["corners"][corner]
+    period = 1 / sizing["clock_frequency"]
+    clock, pump, rstn, reference, out, _ = signals
+    vdd = float(np.max(clock))
+    if not vdd > 0:
+        raise StartupError("CK never rises")
+    level = vdd / 2
+    releases = waveforms.crossings(times, rstn, level, True)
+    if not releases:
+        raise StartupError("RSTN is never released")
+    release = releases[0]
+    resets = waveforms.crossings(times, rstn, level, False, start=release)
+    if not resets:
+        raise StartupError("RSTN is not pulled low again after the release")
+    again = resets[0]
+    rises = waveforms.crossings(times, pump, level, True)
+    falls = waveforms.crossings(times, pump, level, False)
+    running = [time for time in rises if release <= time < again]
+    widths = []
+    for start in running:
+        ends = [time for time in falls if time > start]
+        widths.append((ends[0] if ends else float(times[-1])) - start)
+
+    results = {"pumps_in_reset": sum(1 for time in rises if time < release or time >= again)}
+    results["pumps_after_release"] = len(running)
+    started = bool(running) and results["pumps_in_reset"] == 0
+    if running:
+        first = running[0] - release
+        results["first_pump_ns"] = first * 1e9
+        results["first_pump_pred_ns"] = predicted["first_pump"] * 1e9
+        results["first_pump_pred_dev_pct"] = waveforms.deviation(first, predicted["first_pump"])
+        started = started and regular(running, widths, period, predicted["pump_interval"][kind])
+    results["starts"] = int(started)
+
+    measured = slope(times, reference, out, after=again)
+    results["slew_v_per_us"] = measured * 1e-6
+    results["slew_pred_v_per_us"] = slope_at(predicted, cdet) * 1e-6
+    results["slew_pred_dev_pct"] = waveforms.deviation(measured, slope_at(predicted, cdet))
+    return results
+
+
+# the command that signoff runs at each corner
+
+def main(argv=None):
+    from . import sizing as sizing_module
+
+    try:
+        run = transfer.signoff_environment()
+        sizing = sizing_module.load("build/sizing.json")
+        kind = transfer.netlist_kind(Path(run["includes"][1]).read_text())
+        values = context(sizing, run["corner"], includes=run["includes"], vdd=run["vdd"], cdet=run["cdet"], kind=kind)
+    except (TransferError, sizing_module.SizingError, KeyError, OSError) as error:
+        print(f"startup: {error}", file=sys.stderr)
+        return 2
+    folder = run["folder"]
+    (folder / "timeline.json").write_text(json.dumps(values["timeline"], indent=1) + "\n")
+
+    done = transfer.run_deck(folder, values)
+    if done is None:
+        return 1
+    attempt, seconds = done
+    try:
+        times, signals = waveforms.read(folder / "startup.txt", len(VECTORS), repeats=True)
+        results = figures(sizing, run["corner"], times, signals, transfer.spice_number(run["cdet"]), kind)
+    except (TransferError, waveforms.WaveformError, OSError) as error:
+        print(f"startup: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"startup_runs = {attempt}")
+    print(f"startup_cpu seconds={seconds:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
