@@ -1,10 +1,8 @@
 """Overload bench of aru_channel: a burst above full scale, the pump rate under it, and the recovery after it."""
 
-import json
 import math
 import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -161,7 +159,7 @@ def context(sizing, corner, includes=(), vdd=3.3, cdet="0.5p", kind="layout", cy
         "stop": nanoseconds(times["stop"]),
         "vectors": list(VECTORS),
         "output": "overload.txt",
-        "timeline": times,
+        "record": times,
     }
 
 
@@ -209,14 +207,7 @@ def figures(sizing, corner, times, signals, cdet, kind="layout", cycles=BURST_CY
     frequency = sizing["clock_frequency"]
     period = 1 / frequency
     clock, pump, rstn, pump_en, rech_en, rech_enb, out, vin = signals
-    vdd = float(np.max(clock))
-    if not vdd > 0:
-        raise OverloadError("CK never rises")
-    level = vdd / 2
-    releases = waveforms.crossings(times, rstn, level, True)
-    if not releases:
-        raise OverloadError("RSTN is never released")
-    release = releases[0]
+    level, release = transfer.released(times, clock, rstn, OverloadError)
     burst_end = release + section["burst_length"]
     rises = waveforms.crossings(times, clock, level, True)
     falls = waveforms.crossings(times, clock, level, False)
@@ -288,36 +279,14 @@ def burst_cycles(text):
 
 
 def main(argv=None):
-    from . import sizing as sizing_module
-
-    try:
-        run = transfer.signoff_environment()
-        sizing = sizing_module.load("build/sizing.json")
-        kind = transfer.netlist_kind(Path(run["includes"][1]).read_text())
+    def values(sizing, run, kind):
         cycles = burst_cycles(os.environ.get("SIGNOFF_BURST", str(BURST_CYCLES)))
-        values = context(sizing, run["corner"], includes=run["includes"], vdd=run["vdd"], cdet=run["cdet"], kind=kind,
-                         cycles=cycles)
-    except (TransferError, sizing_module.SizingError, KeyError, OSError, ValueError) as error:
-        print(f"overload: {error}", file=sys.stderr)
-        return 2
-    folder = run["folder"]
-    (folder / "timeline.json").write_text(json.dumps(values["timeline"], indent=1) + "\n")
+        return {**context(sizing, run["corner"], run["includes"], run["vdd"], run["cdet"], kind, cycles), "cycles": cycles}
 
-    done = transfer.run_deck(folder, values)
-    if done is None:
-        return 1
-    attempt, seconds = done
-    try:
-        times, signals = waveforms.read(folder / "overload.txt", len(VECTORS), repeats=True)
-        results = figures(sizing, run["corner"], times, signals, transfer.spice_number(run["cdet"]), kind, cycles)
-    except (TransferError, waveforms.WaveformError, OSError) as error:
-        print(f"overload: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"overload_runs = {attempt}")
-    print(f"overload_cpu seconds={seconds:.2f}")
-    return 0
+    return transfer.command(
+        "overload", VECTORS, values,
+        lambda sizing, run, found, times, signals, kind: figures(
+            sizing, run["corner"], times, signals, transfer.spice_number(run["cdet"]), kind, found["cycles"]))
 
 
 if __name__ == "__main__":

@@ -1,9 +1,7 @@
 """Start-up bench of aru_channel: the first pump after reset, regular pumping after it, and the follower slew."""
 
-import json
 import math
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -148,7 +146,7 @@ def context(sizing, corner, includes=(), vdd=3.3, cdet="0.5p", kind="layout"):
         "stop": nanoseconds(times["stop"]),
         "vectors": list(VECTORS),
         "output": "startup.txt",
-        "timeline": times,
+        "record": times,
     }
 
 
@@ -196,14 +194,7 @@ def figures(sizing, corner, times, signals, cdet, kind="layout"):
     predicted = section["corners"][corner]
     period = 1 / sizing["clock_frequency"]
     clock, pump, rstn, reference, out, _ = signals
-    vdd = float(np.max(clock))
-    if not vdd > 0:
-        raise StartupError("CK never rises")
-    level = vdd / 2
-    releases = waveforms.crossings(times, rstn, level, True)
-    if not releases:
-        raise StartupError("RSTN is never released")
-    release = releases[0]
+    level, release = transfer.released(times, clock, rstn, StartupError)
     resets = waveforms.crossings(times, rstn, level, False, start=release)
     if not resets:
         raise StartupError("RSTN is not pulled low again after the release")
@@ -237,34 +228,11 @@ def figures(sizing, corner, times, signals, cdet, kind="layout"):
 # the command that signoff runs at each corner
 
 def main(argv=None):
-    from . import sizing as sizing_module
-
-    try:
-        run = transfer.signoff_environment()
-        sizing = sizing_module.load("build/sizing.json")
-        kind = transfer.netlist_kind(Path(run["includes"][1]).read_text())
-        values = context(sizing, run["corner"], includes=run["includes"], vdd=run["vdd"], cdet=run["cdet"], kind=kind)
-    except (TransferError, sizing_module.SizingError, KeyError, OSError) as error:
-        print(f"startup: {error}", file=sys.stderr)
-        return 2
-    folder = run["folder"]
-    (folder / "timeline.json").write_text(json.dumps(values["timeline"], indent=1) + "\n")
-
-    done = transfer.run_deck(folder, values)
-    if done is None:
-        return 1
-    attempt, seconds = done
-    try:
-        times, signals = waveforms.read(folder / "startup.txt", len(VECTORS), repeats=True)
-        results = figures(sizing, run["corner"], times, signals, transfer.spice_number(run["cdet"]), kind)
-    except (TransferError, waveforms.WaveformError, OSError) as error:
-        print(f"startup: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"startup_runs = {attempt}")
-    print(f"startup_cpu seconds={seconds:.2f}")
-    return 0
+    return transfer.command(
+        "startup", VECTORS,
+        lambda sizing, run, kind: context(sizing, run["corner"], run["includes"], run["vdd"], run["cdet"], kind),
+        lambda sizing, run, values, times, signals, kind: figures(
+            sizing, run["corner"], times, signals, transfer.spice_number(run["cdet"]), kind))
 
 
 if __name__ == "__main__":

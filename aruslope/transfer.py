@@ -195,7 +195,7 @@ def context(sizing, corner, includes=(), vdd=3.3, cdet="0.5p"):
         "stop": nanoseconds(found[-1]["stop"]),
         "vectors": list(VECTORS),
         "output": "transfer.txt",
-        "segments": found,
+        "record": found,
     }
 
 
@@ -229,6 +229,17 @@ def packet_from_balance(current, times, charges):
     if len(times) < 2:
         raise TransferError("a charge balance needs at least two pumps")
     return (current * (times[-1] - times[0]) - (charges[-1] - charges[0])) / (len(times) - 1)
+
+
+def released(times, clock, rstn, error=TransferError):
+    """Half the supply, from CK's high level, and the first time that RSTN rises through it."""
+    vdd = float(np.max(clock))
+    if not vdd > 0:
+        raise error("CK never rises")
+    releases = waveforms.crossings(times, rstn, vdd / 2, True)
+    if not releases:
+        raise error("RSTN is never released")
+    return vdd / 2, releases[0]
 
 
 def integrator_charge(times, out, vin, capacitance, cdet, at):
@@ -425,39 +436,46 @@ def run_deck(folder, values):
     return None
 
 
-def main(argv=None):
+def command(bench, vectors, context, figures):
+    """The command that signoff runs at each corner: the corner's deck, its run and the figures it gives.
+
+    context(sizing, run, kind) returns the deck's values, among them a record written to BENCH.json, and
+    figures(sizing, run, values, times, signals, kind) the figures from the waveforms."""
     from . import sizing as sizing_module
 
     try:
         run = signoff_environment()
-    except TransferError as error:
-        print(f"transfer: {error}", file=sys.stderr)
-        return 2
-    folder, includes, cdet_text = run["folder"], run["includes"], run["cdet"]
-    try:
         sizing = sizing_module.load("build/sizing.json")
-        values = context(sizing, run["corner"], includes=includes, vdd=run["vdd"], cdet=cdet_text)
-    except (TransferError, sizing_module.SizingError, KeyError) as error:
-        print(f"transfer: {error}", file=sys.stderr)
+        kind = netlist_kind(Path(run["includes"][1]).read_text())
+        values = context(sizing, run, kind)
+    except (TransferError, sizing_module.SizingError, KeyError, OSError) as error:
+        print(f"{bench}: {error}", file=sys.stderr)
         return 2
-    (folder / "segments.json").write_text(json.dumps(values["segments"], indent=1) + "\n")
+    folder = run["folder"]
+    (folder / f"{bench}.json").write_text(json.dumps(values["record"], indent=1) + "\n")
 
     done = run_deck(folder, values)
     if done is None:
         return 1
     attempt, seconds = done
     try:
-        kind = netlist_kind(Path(includes[1]).read_text())
-        times, signals = waveforms.read(folder / "transfer.txt", len(VECTORS), repeats=True)
-        results = figures(sizing, run["corner"], values["segments"], times, signals, spice_number(cdet_text), kind)
+        times, signals = waveforms.read(folder / values["output"], len(vectors), repeats=True)
+        results = figures(sizing, run, values, times, signals, kind)
     except (TransferError, waveforms.WaveformError, readout.ReadoutError, calibration.CalibrationError, OSError) as error:
-        print(f"transfer: {error}", file=sys.stderr)
+        print(f"{bench}: {error}", file=sys.stderr)
         return 1
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
-    print(f"transfer_runs = {attempt}")
-    print(f"transfer_cpu seconds={seconds:.2f}")
+    print(f"{bench}_runs = {attempt}")
+    print(f"{bench}_cpu seconds={seconds:.2f}")
     return 0
+
+
+def main(argv=None):
+    return command("transfer", VECTORS,
+                   lambda sizing, run, kind: context(sizing, run["corner"], run["includes"], run["vdd"], run["cdet"]),
+                   lambda sizing, run, values, times, signals, kind: figures(
+                       sizing, run["corner"], values["record"], times, signals, spice_number(run["cdet"]), kind))
 
 
 SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}

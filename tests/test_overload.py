@@ -284,7 +284,7 @@ def built(root):
 
 def test_deck_of_the_default_specification(built):
     values = overload.context(built, "tt", includes=["header.spice", "cells.spice"])
-    times = values["timeline"]
+    times = values["record"]
     period = 1 / built["clock_frequency"]
     assert (times["release"] / period) % 1 == pytest.approx(0.5)
     assert times["burst_end"] - times["release"] == pytest.approx(overload.BURST_CYCLES * period)

@@ -1,5 +1,4 @@
 import json
-import math
 
 import numpy as np
 import pytest
@@ -247,7 +246,7 @@ def test_command_without_the_signoff_environment_fails(monkeypatch, capsys):
 
 def test_deck_of_the_default_specification(sized):
     values = startup.context(sized, "tt", includes=["header.spice", "cells.spice"])
-    times = values["timeline"]
+    times = values["record"]
     period = 1 / sized["clock_frequency"]
     # released with a rising CK edge, half a period after a falling one
     assert (times["release"] / period) % 1 == pytest.approx(0.5)
