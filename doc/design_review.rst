@@ -29,8 +29,11 @@ First review of the plan
        one pump per two cycles and a recharge after every pump at every corner (rows ``logic_pump_rate`` and
        ``logic_recharge``, ``doc/logic.rst``, sign-off run on commit 73f5310), and the planted fault
        ``forced_recharge_dropped``, which takes the pump state out of the flip-flop's input, must fail
-       ``logic_pump_rate``. The channel part waits for the overload bench, rows ``overload_rate`` and
-       ``forced_recharge``, open in ``signoff/pending``.
+       ``logic_pump_rate``. In the channel, the ``overload`` bench runs a burst of 500 nA after a reset
+       and holds exactly one pump per two cycles through it and a recharge cycle after every pump up to the
+       end of the recovery, at every corner (rows ``overload_rate`` and ``forced_recharge``, sign-off run
+       on the code of commit 20a4702, start-up and overload notes). The burst of the sign-off is 5 us; the
+       20 us burst of the plan was run outside CI at the three corners with the same result.
    * - R2
      - A 40 uS ``gm1`` from 1 uA per input device needs a gm/ID of 40, above the weak-inversion limit. With
        the real 18 to 21 the input sits 6 to 7 mV off ``VINTREF`` during a 200 nA ramp, and the conversion
@@ -58,23 +61,33 @@ First review of the plan
      - high
      - CI is budgeted at 100 processor-minutes, with short bench forms and whole frames in
        ``make characterise``.
-     - The packet bench prints its processor time and the CI run prints its total (``doc/pump.rst``). The
-       other benches will add theirs.
+     - Every bench prints its processor time and the CI run prints its total (pump, channel and start-up
+       notes). The overload bench of the plan (a 20 us burst) needs 64 us of extracted channel per corner to
+       recover with the 5.5 pF ``C_int``, about 14 processor-minutes each, so the sign-off runs a 5 us burst
+       of the same currents and the 20 us form runs outside CI (start-up and overload notes).
    * - R5
      - At 100 nA the first pump after reset falls on a clock edge, so a few millivolts decide a 17 to 20 %
        step in the first-pump time.
      - medium
      - The start-up bench releases ``RSTN`` half a period after a ``CK`` edge with an input that puts the
        crossing in mid-period.
-     - The logic part is in place: the first pump comes on the falling ``CK`` edge after the comparator's
-       rising edge plus the clock-to-``PUMP`` latency, which is predicted at every corner and held within
-       20 % by the ``logic`` bench (row ``latency_prediction``, ``doc/logic.rst``, sign-off run on commit
-       73f5310). The start-up bench (build step 3) is not built yet, row ``first_pump_prediction``.
+     - The ``startup`` bench releases ``RSTN`` with a rising edge and sets the input so that the crossing
+       falls half a period after a decision at each corner's ``C_int`` (193 nA at tt). Its first pump is
+       held to the prediction by the row ``first_pump_prediction`` and to a hand calculation in
+       ``tests/test_startup.py``, and a planted fault that times the pump from the deciding edge must fail
+       that test. On the extracted channel the first pump came one period after the prediction at every
+       corner (3.2 to 3.8 %), because the OTA's systematic offset puts ``OUT`` 2.2 mV low at the release.
+       With the crossing 28.5 periods out, such a slip costs 3.4 % instead of the 17 to 20 % of this
+       finding (sign-off run on the code of commit 20a4702, start-up and overload notes).
    * - R6
      - The slew prediction was held against a case in which nothing slews.
      - medium
      - The follower slew is measured on a 0.3 V ``VINTREF`` step with ``RSTN`` low.
-     - Not covered yet. The startup bench, row ``slew_prediction``.
+     - The ``startup`` bench steps ``VINTREF`` by 0.3 V with ``RSTN`` low and measures the slope of ``OUT``
+       between 20 % and 80 % of the step. The sizing predicts it from a large-signal model of the follower,
+       because ``I_2 / (C_out + C_det + C_c)`` was 20 % high against the schematic (finding C1 below). The
+       row ``slew_prediction`` is met at 9.1 to 11.4 % (sign-off run on the code of commit 20a4702, start-up
+       and overload notes).
    * - R7
      - A dummy dropped from the top or bottom row of the capacitor ring leaves every row ending in a dummy
        and moves no centroid.
@@ -330,3 +343,36 @@ switch scheme of ``aru_pump`` was changed.
      - None yet. The loss is the same from 4.7 to 200 nA, so the calibration takes it out as a gain error
        and the conversion error is met, but the row ``packet_in_loop_prediction`` is open.
      - The transfer bench on the extracted channel (channel notes, Results).
+
+Findings from the start-up and overload benches
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The follower slew of the reset state was predicted as the lower of ``I_tail / C_c`` and
+       ``I_2 / (C_out + C_det + C_c)``, 2.80 V/us at tt with 0.5 pF. The schematic gave 2.33 V/us between 20
+       and 80 % of a 0.3 V step and the extracted channel 2.00 V/us (29 % off), and ``OUT`` overshot by a
+       third of the step. ``D2`` must first fall to turn ``M6`` off, and on its way back it lets ``OUT``
+       run ahead.
+     - medium
+     - The sizing integrates a large-signal model of the follower from the gm/ID tables (``aruslope.follower``)
+       and reads the slope from it as the bench does: 2.25 V/us and a peak of 1.495 V at tt, where the
+       schematic gave 2.33 V/us and 1.495 V.
+     - The row ``slew_prediction`` and a hand calculation of the slew-limited case in ``tests/test_startup.py``.
+   * - C2
+     - After an overload the extracted channel took 12 to 25 % longer to recover than predicted. The
+       in-loop packet is 3.5 to 7 % below its prediction (P17), which the recovery multiplies by about 2.6,
+       and in the recharge cycle ``IN`` still stands about 6 mV above ``VINTREF`` from the last packet, so
+       the decision sees ``OUT`` high and the pumps run on. On the schematic the same prediction holds
+       within 5.4 %.
+     - medium
+     - None yet. Both causes are those of the in-loop packet, whose repair models the arrival of the packet.
+     - The row ``overload_recovery_prediction``, open in ``signoff/pending``.

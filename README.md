@@ -1,6 +1,6 @@
 # aruslope
 
-aruslope turns a detector group's specification into a sized, trimmed and laid-out current-input channel for direct-conversion X-ray sensors, on the IHP SG13G2 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos, cap_cmim, rppd). The channel is the charge-balancing integrator of the counting-and-integrating pixel (*Counting and Integrating Microelectronics Development for Direct Conversion X-ray Imaging*, section 4.3). The cells built through the whole flow are the packet pump `aru_pump` with its 5-bit binary trim, the OTA `aru_ota`, the integrator `aru_integrator`, the comparator `aru_comp`, the pump logic `aru_logic`, and the whole channel `aru_channel` that joins them (`doc/channel.rst`). The counters outside the channel and the gain and offset calibration are modelled in Python by `aruslope.readout` and `aruslope.calibration` (`doc/calibration.rst`).
+aruslope turns a detector group's specification into a sized, trimmed and laid-out current-input channel for direct-conversion X-ray sensors, on the IHP SG13G2 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos, cap_cmim, rppd). The channel is the charge-balancing integrator of the counting-and-integrating pixel (*Counting and Integrating Microelectronics Development for Direct Conversion X-ray Imaging*, section 4.3). The cells built through the whole flow are the packet pump `aru_pump` with its 5-bit binary trim, the OTA `aru_ota`, the integrator `aru_integrator`, the comparator `aru_comp`, the pump logic `aru_logic`, and the whole channel `aru_channel` that joins them (`doc/channel.rst`), whose start-up from reset and recovery from overload have their own benches (`doc/startup.rst`). The counters outside the channel and the gain and offset calibration are modelled in Python by `aruslope.readout` and `aruslope.calibration` (`doc/calibration.rst`).
 
 ## Set-up
 
@@ -32,7 +32,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. While rows
 | path | contents |
 |---|---|
 | `specs/cix_channel.toml` | the detector group's inputs |
-| `aruslope/` | the tool: specification reader, sizing, netlists, benches, layout and the bench figures |
+| `aruslope/` | the tool: specification reader, sizing, netlists, benches, layout and the bench figures; the channel's benches (`transfer`, `startup`, `overload`) are commands that signoff runs at each corner |
 | `aruslope/templates/` | Jinja2 templates of the cell netlists and the bench decks |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `tests/` | unit tests, test inputs in `tests/cases/`, planted faults in `tests/faults/`, and the listed misses |
