@@ -12,9 +12,9 @@ from .transfer import TransferError, nanoseconds
 # burst and the current after it, in shares of the largest signal current
 BURST_SHARE = 2.5
 RECOVERY_SHARE = 0.5
-# Burst length in periods. The sign-off runs the short burst; the long one is 20 us at 10 MHz, and with the 5.5 pF
-# C_int of the default specification it needs 31 to 43 us to recover, 64 us of extracted channel per corner and
-# about 14 processor-minutes each, so it runs outside CI with the bench parameter burst.
+# Burst length in periods. The sign-off runs the short burst. The long one is 20 us at 10 MHz, and with the 5.5 pF
+# C_int of the default specification it needs 31 to 43 us to recover, 64 us of extracted channel and 1000 to
+# 1150 s of processor time per corner, so it runs outside CI with the bench parameter burst.
 BURST_CYCLES = 50
 FULL_BURST_CYCLES = 200
 # the run lasts this share longer than the longest predicted recovery, and then holds this many pumps more
@@ -109,7 +109,8 @@ def predict_burst(spec, sizing, cycles):
 def predict(spec, sizing):
     full_scale = sizing["packet"]["target"] * spec.clock_frequency / 2
     if BURST_SHARE * spec.current_max <= full_scale:
-        raise OverloadError(f"a burst of {BURST_SHARE * spec.current_max * 1e9:g} nA does not pass full scale "
+        raise OverloadError(f"field signal.current_max = {spec.current_max:g} A gives a burst of "
+                            f"{BURST_SHARE * spec.current_max * 1e9:g} nA, which does not pass full scale "
                             f"({full_scale * 1e9:g} nA)")
     return {"bursts": [predict_burst(spec, sizing, cycles) for cycles in (BURST_CYCLES, FULL_BURST_CYCLES)]}
 

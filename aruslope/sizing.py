@@ -363,7 +363,7 @@ def run(spec_path, limits_path, output, tables="build/gmid"):
     try:
         result["startup"] = startup.predict(spec, result, corners, tables)
         result["overload"] = overload.predict(spec, result)
-    except startup.StartupError as error:
+    except transfer.TransferError as error:
         raise SizingError(f"{spec.source}: {error}") from None
     result["area"] = area.estimate(result)
     output = Path(output)

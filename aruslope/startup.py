@@ -36,8 +36,9 @@ def first_pump(capacitance, swing, frequency, current_max, latency):
     edge after the crossing and taken by the logic on the falling edge half a period later."""
     cycles = math.ceil(capacitance * swing * frequency / current_max - 0.5)
     if cycles < 2:
-        raise StartupError(f"the integrator crosses VINTTH {capacitance * swing * frequency / current_max:.2f} periods "
-                           f"after a reset at the largest current, too soon for a crossing in mid-period")
+        raise StartupError(f"fields clock.frequency and signal.current_max put the crossing of VINTTH "
+                           f"{capacitance * swing * frequency / current_max:.2f} periods after a reset at the largest "
+                           f"current, too soon for a crossing in mid-period")
     current = capacitance * swing * frequency / (cycles + 0.5)
     return cycles, current, (cycles + 1.5) / frequency + latency
 

@@ -93,7 +93,7 @@ def test_predict_refuses_a_burst_below_full_scale():
     class Small(Spec):
         current_max = 80 * NANO
 
-    with pytest.raises(overload.OverloadError, match="does not pass full scale"):
+    with pytest.raises(overload.OverloadError, match="field signal.current_max .* does not pass full scale"):
         overload.predict(Small(), small_sizing(packet=50 * FEMTO))
 
 

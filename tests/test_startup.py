@@ -28,7 +28,7 @@ def test_first_pump_current_stays_at_or_below_the_largest_current():
 
 
 def test_first_pump_refuses_a_crossing_within_two_periods():
-    with pytest.raises(startup.StartupError, match="too soon"):
+    with pytest.raises(startup.StartupError, match="fields clock.frequency and signal.current_max .* too soon"):
         startup.first_pump(0.3e-12, 0.1, 10e6, 200 * NANO, 1e-9)
 
 
