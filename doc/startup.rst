@@ -339,6 +339,22 @@ multiplies by about 2.6 through the charge left at the end of the burst and the 
 decisions of the recharge cycles see ``OUT`` raised by the residue on ``IN``, so the pumps run on for a few
 periods. Both belong to the arrival of the packet, which the sizing does not model yet (finding C2).
 
+With 0.1 pF on IN
+^^^^^^^^^^^^^^^^^
+
+The locked start-up rows run at each corner's 0.5 pF, and the project's rows ``starts_small_detector``,
+``first_pump_prediction_small_detector`` and ``slew_prediction_small_detector`` run the same bench at
+0.1 pF. Outside CI (``signoff sim signoff/channel.toml startup --at cdet=0.1p`` on the code of commit
+1a1b0ed) the channel started at every corner with the first pump 3.2 to 3.8 % after its prediction, as at
+0.5 pF, and the slope was 4.03, 3.61 and 4.45 V/us at tt, ``ss_hot`` and ``ff_cold`` against 4.18, 3.83 and
+4.47 V/us predicted (0.4 to 5.8 %). With the small detector the model's ``OUT`` does not overshoot.
+
+The overload bench is not run at 0.1 pF in the sign-off, to keep CI within its time. Run once outside CI
+(``signoff sim signoff/channel.toml overload --at cdet=0.1p``, same code), it pumped exactly once per two
+cycles with no missed recharge at every corner, and the recovery was 7.25, 7.15 and 7.75 us against 6.65,
+6.55 and 6.85 us predicted (9.0, 9.2 and 13.1 %), with an effective packet under overload of 47.99, 48.09
+and 47.22 fC, about 1 % above that with 0.5 pF.
+
 Schematic and the 20 us burst
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
