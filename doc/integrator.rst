@@ -160,7 +160,9 @@ crossover of 5.4 MHz (a time constant of 29 ns), 200 ns later, when the next pum
 rate, 8 uV are left, which is 1.1 aC on plate B, or 0.002 % of the packet against the budget of
 0.05 % (finding R9). The follower slew of the reset state on a rising step is the lower of
 ``I_tail / C_c`` (4.5 V/us) and ``I_2 / (C_out + C_c)`` with 0.66 pF on ``OUT`` (2.8 V/us), so
-2.7 V/us.
+2.7 V/us. This figure only sets how long the channel benches hold ``RSTN`` after power-up. The slope that
+the start-up bench measures is slower, because ``D2`` must first fall to turn ``M6`` off, and the sizing
+predicts it from a large-signal model of the follower (start-up and overload notes).
 
 Predictions
 -----------
