@@ -362,9 +362,9 @@ A whole ``.ci/run`` on a clean clone of commit 3fe3ca7, with an empty ``HOME`` a
 wall time and 142.7 processor-minutes on the machine of this work. The start-up bench took 120, 112 and
 84 s at 0.5 pF and 83, 93 and 90 s at 0.1 pF (tt, ``ss_hot``, ``ff_cold``), the overload bench 206, 154 and
 185 s, together 18.8 processor-minutes. The transfer bench took 1395, 1277 and 1202 s in the same run,
-where the CI run of commit 1433a6b recorded 739, 673 and 781 s (channel notes), so this machine simulates
-about 1.7 times slower than the one that made the earlier figures. Against the transfer bench the two new
-benches add 29 % of its time, about 11 processor-minutes on the earlier machine, where a whole CI run took
+where the sign-off run of commit 25f4666 recorded 742, 664 and 709 s (channel notes), so this machine
+simulates 1.7 to 1.9 times slower than the one that made the earlier figures. The two new benches take 29 %
+of the transfer bench's time, about 10 processor-minutes on the earlier machine, where a whole CI run took
 75 to 81.
 
 Schematic and the 20 us burst
