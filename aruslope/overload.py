@@ -217,7 +217,7 @@ def figures(sizing, corner, times, signals, cdet, kind="layout", cycles=BURST_CY
     if early:
         raise OverloadError(f"{len(early)} pumps come before the release")
 
-    rate, cycles = burst_rate(pumps, falls, burst_end)
+    rate, counted = burst_rate(pumps, falls, burst_end)
     end = recovery_end(pumps, period, burst_end)
     overloaded = [time for time in pumps if time < end]
     named = {"CK": clock, "PUMP": pump, "PUMP_EN": pump_en, "RECH_EN": rech_en, "RECH_ENB": rech_enb}
@@ -237,7 +237,7 @@ def figures(sizing, corner, times, signals, cdet, kind="layout", cycles=BURST_CY
     recovery = end - burst_end
     results = {
         "pumps_per_two_cycles": rate,
-        "burst_cycles_counted": cycles,
+        "burst_cycles_counted": counted,
         "missed_recharges": missed,
         "overload_pumps": len(overloaded),
         "first_pump_ns": (pumps[0] - release) * 1e9,
@@ -262,6 +262,7 @@ def figures(sizing, corner, times, signals, cdet, kind="layout", cycles=BURST_CY
                 results[f"{name}_frame_{mode.__name__}_na"] = reading * 1e9
     except readout.ReadoutError as error:
         raise OverloadError(f"readout: {error}") from None
+    results["frame_cycles"] = cycles
     results["full_scale_na"] = target * frequency / 2 * 1e9
     return results
 
@@ -285,7 +286,7 @@ def main(argv=None):
         return {**context(sizing, run["corner"], run["includes"], run["vdd"], run["cdet"], kind, cycles), "cycles": cycles}
 
     return transfer.command(
-        "overload", VECTORS, values,
+        "overload", values,
         lambda sizing, run, found, times, signals, kind: figures(
             sizing, run["corner"], times, signals, transfer.spice_number(run["cdet"]), kind, found["cycles"]))
 

@@ -219,10 +219,10 @@ def figures(sizing, corner, times, signals, cdet, kind="layout"):
         started = started and regular(running, widths, period, predicted["pump_interval"][kind])
     results["starts"] = int(started)
 
-    measured = slope(times, reference, out, after=again)
+    measured, expected = slope(times, reference, out, after=again), slope_at(predicted, cdet)
     results["slew_v_per_us"] = measured * 1e-6
-    results["slew_pred_v_per_us"] = slope_at(predicted, cdet) * 1e-6
-    results["slew_pred_dev_pct"] = waveforms.deviation(measured, slope_at(predicted, cdet))
+    results["slew_pred_v_per_us"] = expected * 1e-6
+    results["slew_pred_dev_pct"] = waveforms.deviation(measured, expected)
     return results
 
 
@@ -230,7 +230,7 @@ def figures(sizing, corner, times, signals, cdet, kind="layout"):
 
 def main(argv=None):
     return transfer.command(
-        "startup", VECTORS,
+        "startup",
         lambda sizing, run, kind: context(sizing, run["corner"], run["includes"], run["vdd"], run["cdet"], kind),
         lambda sizing, run, values, times, signals, kind: figures(
             sizing, run["corner"], times, signals, transfer.spice_number(run["cdet"]), kind))

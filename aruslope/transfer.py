@@ -436,7 +436,7 @@ def run_deck(folder, values):
     return None
 
 
-def command(bench, vectors, context, figures):
+def command(bench, context, figures):
     """The command that signoff runs at each corner: the corner's deck, its run and the figures it gives.
 
     context(sizing, run, kind) returns the deck's values, among them a record written to BENCH.json, and
@@ -459,7 +459,7 @@ def command(bench, vectors, context, figures):
         return 1
     attempt, seconds = done
     try:
-        times, signals = waveforms.read(folder / values["output"], len(vectors), repeats=True)
+        times, signals = waveforms.read(folder / values["output"], len(values["vectors"]), repeats=True)
         results = figures(sizing, run, values, times, signals, kind)
     except (TransferError, waveforms.WaveformError, readout.ReadoutError, calibration.CalibrationError, OSError) as error:
         print(f"{bench}: {error}", file=sys.stderr)
@@ -472,7 +472,7 @@ def command(bench, vectors, context, figures):
 
 
 def main(argv=None):
-    return command("transfer", VECTORS,
+    return command("transfer",
                    lambda sizing, run, kind: context(sizing, run["corner"], run["includes"], run["vdd"], run["cdet"]),
                    lambda sizing, run, values, times, signals, kind: figures(
                        sizing, run["corner"], values["record"], times, signals, spice_number(run["cdet"]), kind))

@@ -211,6 +211,8 @@ def test_figures_of_an_ideal_channel(sized):
                                                           rel=5e-3)
     # the counters read full scale, one target packet every second cycle, in the frame of the burst
     assert results["burst_frame_restart_na"] == pytest.approx(250, rel=1e-9)
+    # the frames are as long as the burst, not the even count of cycles that the pump rate is read over
+    assert results["frame_cycles"] == overload.BURST_CYCLES != results["burst_cycles_counted"]
     assert results["full_scale_na"] == pytest.approx(250)
 
 
