@@ -2,8 +2,19 @@
 
 import argparse
 import sys
+from pathlib import Path
 
 from . import benches, gmid, kit, netlist, sizing, spec
+from .benches import comparator as comparator_bench, logic as logic_bench, loopgain, packet
+from .sizing import channel
+
+
+def render_benches(sized, folder):
+    """The decks of the cell benches; the channel's benches render theirs when signoff runs them."""
+    packet.render_packet(sized, Path(folder) / "packet.sp")
+    loopgain.render_loopgain(sized, Path(folder) / "loopgain.sp")
+    comparator_bench.render_comparator(sized, Path(folder) / "comparator.sp")
+    logic_bench.render_logic(sized, Path(folder) / "logic.sp")
 
 
 def main(argv=None):
@@ -29,7 +40,7 @@ def main(argv=None):
 
     try:
         if args.step == "sizing":
-            sizing.run(args.spec, args.limits, f"{args.build}/sizing.json", f"{args.build}/gmid")
+            channel.run(args.spec, args.limits, f"{args.build}/sizing.json", f"{args.build}/gmid")
         elif args.step == "netlist":
             sized = sizing.load(f"{args.build}/sizing.json")
             netlist.render_pump(sized, f"{args.build}/netlist/aru_pump.spice")
@@ -39,7 +50,7 @@ def main(argv=None):
             netlist.render_logic(sized, f"{args.build}/netlist/aru_logic.spice")
             netlist.render_channel(sized, f"{args.build}/netlist/aru_channel.spice")
         elif args.step == "benches":
-            benches.render_all(sizing.load(f"{args.build}/sizing.json"), f"{args.build}/benches")
+            render_benches(sizing.load(f"{args.build}/sizing.json"), f"{args.build}/benches")
         elif args.step == "layout":
             from .layout import cell, ota, pump, schematic
             from .layout import channel as channel_layout

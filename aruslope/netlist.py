@@ -4,11 +4,13 @@ from pathlib import Path
 
 import jinja2
 
+# the gm/ID sweep deck at the top, the cell subcircuits and the bench decks in their own folders
 TEMPLATES = Path(__file__).parent / "templates"
+FOLDERS = (TEMPLATES, TEMPLATES / "cells", TEMPLATES / "benches")
 
 
 def environment():
-    return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(FOLDERS), undefined=jinja2.StrictUndefined,
                               keep_trailing_newline=True)
 
 

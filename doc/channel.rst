@@ -94,7 +94,7 @@ Transfer bench
 
 The transfer bench runs one transient of the extracted ``aru_channel`` per corner, with the trim code
 that the sizing predicts there (15 at tt, 5 at ``ss_hot`` and 26 at ``ff_cold``). Because the code
-differs per corner, the bench is a command (``aruslope.transfer``) that renders the deck from the
+differs per corner, the bench is a command (``aruslope.benches.transfer``) that renders the deck from the
 template for the corner that signoff names, runs ngspice, and prints the figures.
 
 The supplies, references and bias rise together from zero over one clock period, and ``RSTN`` is held

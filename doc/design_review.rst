@@ -363,7 +363,7 @@ Findings from the start-up and overload benches
        third of the step. ``D2`` must first fall to turn ``M6`` off, and on its way back it lets ``OUT``
        run ahead.
      - medium
-     - The sizing integrates a large-signal model of the follower from the gm/ID tables (``aruslope.follower``)
+     - The sizing integrates a large-signal model of the follower from the gm/ID tables (``aruslope.sizing.follower``)
        and reads the slope from it as the bench does: 2.25 V/us and a peak of 1.495 V at tt, where the
        schematic gave 2.33 V/us and 1.495 V.
      - The row ``slew_prediction`` and a hand calculation of the slew-limited case in ``tests/test_startup.py``.

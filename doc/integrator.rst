@@ -71,7 +71,7 @@ states, and it is the worst state at every corner.
 Sizing
 ------
 
-``aruslope.integrator`` sizes every device from the gm/ID tables. The densities are set at the typical
+``aruslope.sizing.integrator`` sizes every device from the gm/ID tables. The densities are set at the typical
 corner, and every prediction is then made with the tables of each corner.
 
 .. list-table::
@@ -120,7 +120,7 @@ design serves inside the analog current row is refused with a message that names
 The loop model
 --------------
 
-The predictions come from a nodal analysis of the whole small-signal circuit (``aruslope.loop``), with
+The predictions come from a nodal analysis of the whole small-signal circuit (``aruslope.sizing.loop``), with
 the loop opened by the same probe that the bench uses (Tian's double injection between ``SUM`` and
 ``INM``). Every transistor contributes its gm, gds and gmb from its corner's table, and its intrinsic
 capacitances as PSP gives them (the charge matrix, ``c_xy = -dQx/dVy``), plus its overlaps and
@@ -222,7 +222,7 @@ resistor moves the loop gain there by a few parts in a million; ``tests/test_int
 predicted crossover to the same value within 0.01 % with 100 Gohm. One ngspice run sets each state
 in turn with ``alterparam`` (recharge, pump, and reset with recharge closed and the pump open, as
 ``RSTN`` low does), finds the operating point, and runs the two AC sweeps of Tian's probe from 1 kHz
-to 1 GHz at 40 points a decade. The deck writes the loop gain of each state, and ``aruslope.loopgain``
+to 1 GHz at 40 points a decade. The deck writes the loop gain of each state, and ``aruslope.benches.loopgain``
 finds the crossover and margin, refuses a loop that never crosses 1 or crosses it more than once, and
 prints the figures.
 

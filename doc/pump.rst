@@ -44,7 +44,7 @@ not used, because no A-plate switch moves on the pump phase (finding P2 of the d
 Sizing
 ------
 
-The sizing (``aruslope.sizing``) works from the specification and the kit's cap_cmim model. The
+The sizing (``aruslope.sizing.pump``) works from the specification and the kit's cap_cmim model. The
 target packet is 200 nA at half the clock with 25 % headroom, which gives 50 fC. The unit is the
 smallest square cap_cmim on the 10 nm grid with at least 2.2 fF, which is 1.16 um and 2.204 fF at
 tt. The kit scales only the area part of the cap_cmim between its corners (0.9 and 1.1), so the unit
@@ -156,7 +156,7 @@ tolerance of 0.01 aC, so that the same pump repeats within 0.002 fC (finding P9)
    target is chosen.
 
 Every run sets the code of all six slots, also of those it does not measure, so that no run sees a
-code that an earlier run left behind. ``aruslope.packet`` replays every decision of the search from
+code that an earlier run left behind. ``aruslope.benches.packet`` replays every decision of the search from
 the printed charges, refuses a run in which the deck and the replay disagree, and prints the figures.
 
 .. list-table::

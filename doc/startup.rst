@@ -14,7 +14,7 @@ below full scale the pumps keep coming on every second cycle until that charge i
 regular pumping at the new current resumes. The time this takes is the recovery time.
 
 Two benches show both behaviours on the extracted ``aru_channel``: ``startup`` and ``overload``. Both are
-commands (``aruslope.startup`` and ``aruslope.overload``) that render their deck for the corner that
+commands (``aruslope.benches.startup`` and ``aruslope.benches.overload``) that render their deck for the corner that
 signoff names, like the transfer bench, because the trim code differs per corner and so does the input of
 the start-up.
 
@@ -66,7 +66,7 @@ comes, and the first stage must first pull it down with ``I_tail`` before ``M6``
 the way back ``D2`` rises again before ``M6`` takes over, and while it rises ``C_c`` draws less current
 from ``OUT``, so ``OUT`` speeds up and overshoots by about a third of the step.
 
-The sizing therefore integrates a large-signal model of the follower (``aruslope.follower``). It keeps
+The sizing therefore integrates a large-signal model of the follower (``aruslope.sizing.follower``). It keeps
 three states: ``OUT`` with everything that the reset switch joins to it, the voltage across ``C_c``, and
 ``D2``. The pair steers its tail current as ``tanh`` of the input difference with the corner's gm/ID, the
 mirror passes ``M1``'s current to ``D2``, ``R_z`` joins ``C_c`` to ``D2``, and ``M6`` and ``M7`` take their
@@ -86,7 +86,7 @@ every pump up to the end of the overload, and the recovery time against its pred
 at the first cycle after the burst in which the logic is free to pump and the decision is low, timed where
 that pump would have risen (two periods after the last pump of the train).
 
-The sizing predicts the overload cycle by cycle (``aruslope.overload.pump_cycles``). Each rising edge
+The sizing predicts the overload cycle by cycle (``aruslope.sizing.overload.pump_cycles``). Each rising edge
 decides on the charge that has left ``IN`` since the release, less the packets returned, against
 ``C_int (V_INTTH - V_INTREF)``, the next falling edge starts a pump if the decision is high and the cycle
 before was no pump, and a decision during a pump cycle is ignored. The packet is the packet at the

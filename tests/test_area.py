@@ -1,6 +1,6 @@
 import pytest
 
-from aruslope import area
+from aruslope.sizing import area
 
 
 def test_tiles_by_hand():

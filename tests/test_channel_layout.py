@@ -4,7 +4,8 @@ import json
 import klayout.db as db
 import pytest
 
-from aruslope.layout import cell, channel, pcells, schematic, symmetry
+from aruslope import pcells
+from aruslope.layout import cell, channel, schematic, symmetry
 from aruslope.layout.cell import LayoutError
 
 AREA_LIMIT = 20000       # um2, from the plan's section Circuit

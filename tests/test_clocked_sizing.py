@@ -5,7 +5,9 @@ import re
 
 import pytest
 
-from aruslope import benches, comparator, gmid, kit, logic, timing
+from aruslope import gmid, kit
+from aruslope.benches import comparator as comparator_bench, logic as logic_bench
+from aruslope.sizing import comparator, logic, timing
 
 TABLES = "build/gmid"
 
@@ -137,7 +139,7 @@ def test_analog_current_left_at_every_corner(sized):
 
 
 def test_logic_deck_drives_the_windows(sized):
-    context = benches.logic_context(sized)
+    context = logic_bench.logic_context(sized)
     period = 1 / sized["clock_frequency"]
     points = [(float(point["time"][:-1]) * 1e-9, point["level"]) for point in context["comp_points"]]
 
@@ -148,20 +150,20 @@ def test_logic_deck_drives_the_windows(sized):
                 level = value
         return level != "0"
 
-    steady = next(window for window in benches.LOGIC_WINDOWS if window[0] == "steady")
+    steady = next(window for window in logic_bench.LOGIC_WINDOWS if window[0] == "steady")
     assert all(comp_at(cycle * period) for cycle in range(steady[1], steady[2]))
     samples = [cycle for cycle in range(12, 22) if comp_at(cycle * period)]
     assert samples == [17]
 
 
 def test_comparator_deck_searches_twice_the_limit(sized):
-    context = benches.comparator_context(sized)
-    assert float(context["search_range"]) == pytest.approx(benches.SEARCH_SPAN * sized["comparator"]["threshold"]["limit"], rel=1e-5)
+    context = comparator_bench.comparator_context(sized)
+    assert float(context["search_range"]) == pytest.approx(comparator_bench.SEARCH_SPAN * sized["comparator"]["threshold"]["limit"], rel=1e-5)
     assert re.fullmatch(r"[0-9.]+n", context["stop"])
 
 
 def test_analog_row_just_past_its_limit(root, sized, corners):
-    from aruslope import sizing as sizing_module
+    from aruslope.sizing import channel as sizing_module
 
     # the comparator's charge per cycle hardly moves with the clock, so its current scales with it
     worst = max(corners, key=lambda corner: (sized["analog_current"][corner.name]["total"], corner.name))

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from aruslope import benches, comparator_bench as bench
+from aruslope.benches import comparator as bench
 
 PERIOD = 100e-9
 VDD = 3.3
@@ -11,7 +11,7 @@ LIMIT = 0.08
 SIGMA = 0.016
 
 
-def search_lines(trip, span=benches.SEARCH_SPAN * LIMIT, steps=benches.SEARCH_STEPS):
+def search_lines(trip, span=bench.SEARCH_SPAN * LIMIT, steps=bench.SEARCH_STEPS):
     """The lines the deck prints for a comparator that trips at trip."""
     lines, low, high = [], -span, span
     for _ in range(steps):
@@ -24,7 +24,7 @@ def search_lines(trip, span=benches.SEARCH_SPAN * LIMIT, steps=benches.SEARCH_ST
     return "\n".join(lines)
 
 
-def waveforms(delays=(1e-9, 1.2e-9), kick=2e-15, current=1.2e-6, cycles=benches.COMPARATOR_CYCLES, skip_cycle=None):
+def waveforms(delays=(1e-9, 1.2e-9), kick=2e-15, current=1.2e-6, cycles=bench.COMPARATOR_CYCLES, skip_cycle=None):
     """CK, COMP and the two meters of a comparator whose decision takes delays[0] high and delays[1] low."""
     times = np.arange(0, (cycles + 0.25) * PERIOD, 0.05e-9)
     phase = np.mod(times, PERIOD)
@@ -59,7 +59,7 @@ def section():
 
 def test_search_replay_gives_the_trip_point():
     runs = bench.parse(search_lines(0.0123))
-    offset, resolution = bench.replay(runs["trials"], benches.SEARCH_SPAN * LIMIT)
+    offset, resolution = bench.replay(runs["trials"], bench.SEARCH_SPAN * LIMIT)
     assert abs(offset - 0.0123) <= resolution
     assert offset == pytest.approx(runs["offset"], rel=1e-6)
 
@@ -67,7 +67,7 @@ def test_search_replay_gives_the_trip_point():
 def test_a_trial_off_the_search_is_refused():
     text = search_lines(0.0123).replace("comparator_trial vdiff=0 ", "comparator_trial vdiff=0.001 ", 1)
     with pytest.raises(bench.ComparatorBenchError, match="where the search tries"):
-        bench.replay(bench.parse(text)["trials"], benches.SEARCH_SPAN * LIMIT)
+        bench.replay(bench.parse(text)["trials"], bench.SEARCH_SPAN * LIMIT)
 
 
 @pytest.mark.parametrize("change, words", [
@@ -85,33 +85,33 @@ def test_garbled_log_is_refused(change, words):
 
 def test_trip_point_at_the_end_of_the_range_is_refused():
     runs = bench.parse(search_lines(1.0))
-    measured = bench.measure(waveforms(), PERIOD, VDD, benches.COMPARATOR_CYCLES, benches.COMPARATOR_SKIPPED)
+    measured = bench.measure(waveforms(), PERIOD, VDD, bench.COMPARATOR_CYCLES, bench.COMPARATOR_SKIPPED)
     with pytest.raises(bench.ComparatorBenchError, match="end of the"):
         bench.figures(runs, measured, section(), "tt", PERIOD)
 
 
 @pytest.mark.parametrize("delays", [(1.0e-9, 1.3e-9), (1.3e-9, 1.0e-9)])
 def test_worst_decision_is_the_slower_direction(delays):
-    measured = bench.measure(waveforms(delays), PERIOD, VDD, benches.COMPARATOR_CYCLES, benches.COMPARATOR_SKIPPED)
+    measured = bench.measure(waveforms(delays), PERIOD, VDD, bench.COMPARATOR_CYCLES, bench.COMPARATOR_SKIPPED)
     assert measured["decision"] == pytest.approx(max(delays), abs=0.06e-9)
 
 
 def test_kickback_and_supply_are_read_from_the_meters():
-    measured = bench.measure(waveforms(kick=2.5e-15, current=1.3e-6), PERIOD, VDD, benches.COMPARATOR_CYCLES,
-                             benches.COMPARATOR_SKIPPED)
+    measured = bench.measure(waveforms(kick=2.5e-15, current=1.3e-6), PERIOD, VDD, bench.COMPARATOR_CYCLES,
+                             bench.COMPARATOR_SKIPPED)
     assert measured["kickback"] == pytest.approx(2.5e-15, rel=1e-6)
     assert measured["supply"] == pytest.approx(1.3e-6, rel=1e-6)
 
 
 def test_a_decision_that_does_not_come_is_refused():
     with pytest.raises(bench.ComparatorBenchError, match="COMP did not go"):
-        bench.measure(waveforms(skip_cycle=3), PERIOD, VDD, benches.COMPARATOR_CYCLES, benches.COMPARATOR_SKIPPED)
+        bench.measure(waveforms(skip_cycle=3), PERIOD, VDD, bench.COMPARATOR_CYCLES, bench.COMPARATOR_SKIPPED)
 
 
 @pytest.mark.parametrize("fraction, passes", [(0.99, True), (1.01, False)])
 def test_offset_just_inside_and_just_past_its_limit(fraction, passes):
     runs = bench.parse(search_lines(fraction * LIMIT))
-    measured = bench.measure(waveforms(), PERIOD, VDD, benches.COMPARATOR_CYCLES, benches.COMPARATOR_SKIPPED)
+    measured = bench.measure(waveforms(), PERIOD, VDD, bench.COMPARATOR_CYCLES, bench.COMPARATOR_SKIPPED)
     values = bench.figures(runs, measured, section(), "tt", PERIOD)
     assert (values["offset_limit_pct"] <= 100) == passes
     assert values["offset_sigma_ratio"] == pytest.approx(fraction * LIMIT / SIGMA, rel=1e-3)
@@ -120,7 +120,7 @@ def test_offset_just_inside_and_just_past_its_limit(fraction, passes):
 def test_deviations_against_the_prediction():
     runs = bench.parse(search_lines(0.0))
     measured = bench.measure(waveforms((1.32e-9, 1.0e-9), kick=2.41e-15, current=0.79e-6), PERIOD, VDD,
-                             benches.COMPARATOR_CYCLES, benches.COMPARATOR_SKIPPED)
+                             bench.COMPARATOR_CYCLES, bench.COMPARATOR_SKIPPED)
     values = bench.figures(runs, measured, section(), "tt", PERIOD)
     assert measured["decision"] == pytest.approx(1.32e-9, abs=0.06e-9)
     assert values["decision_pred_dev_pct"] == pytest.approx(100 * (measured["decision"] - 1.1e-9) / 1.1e-9, rel=1e-9)

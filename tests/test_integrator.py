@@ -7,13 +7,15 @@ import jinja2
 import numpy as np
 import pytest
 
-from aruslope import benches, gmid, integrator, kit, loop, netlist, sizing
+from aruslope import gmid, kit, netlist
+from aruslope.benches import loopgain as loopgain_bench
+from aruslope.sizing import integrator, loop, pump
 
 
 @pytest.fixture(scope="module")
 def packet(root, corners, default_spec):
-    sized = sizing.size_packet(default_spec, corners)
-    sized["settle"] = sizing.settling(sized, corners, root / "build/gmid")
+    sized = pump.size_packet(default_spec, corners)
+    sized["settle"] = pump.settling(sized, corners, root / "build/gmid")
     return sized
 
 
@@ -172,9 +174,9 @@ def built(root, tmp_path_factory, default_spec, design, packet):
 def test_probe_against_a_second_method(root, cases, built, corners, ngspice):
     sized, folder = built
     corner = next(one for one in corners if one.name == "tt")
-    context = benches.loopgain_context(sized, integrator_include="aru_integrator.spice", pump_include="aru_pump.spice",
+    context = loopgain_bench.loopgain_context(sized, integrator_include="aru_integrator.spice", pump_include="aru_pump.spice",
                                        vdd=corner.vdd, cdet="0.5p")
-    deck = benches.netlist.environment().get_template("loopgain.sp.j2").render(**context)
+    deck = netlist.environment().get_template("loopgain.sp.j2").render(**context)
     title, body = deck.split("\n", 1)
     models = (f".lib cornerMOShv.lib mos_tt\n.lib cornerCAP.lib cap_typ\n.lib cornerRES.lib res_typ\n.temp 27\n"
               ".options num_threads=1\n")

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from aruslope import benches, logic_bench as bench
+from aruslope.benches import logic as bench
 
 PERIOD = 100e-9
 VDD = 3.3
@@ -11,11 +11,11 @@ SINGLE = (17,)
 
 
 def windows():
-    return {name: (start * PERIOD, stop * PERIOD) for name, start, stop in benches.LOGIC_WINDOWS}
+    return {name: (start * PERIOD, stop * PERIOD) for name, start, stop in bench.LOGIC_WINDOWS}
 
 
 def log_text(cpu="11.20"):
-    lines = [f"logic_window name={name} start={start * 100:g}n stop={stop * 100:g}n" for name, start, stop in benches.LOGIC_WINDOWS]
+    lines = [f"logic_window name={name} start={start * 100:g}n stop={stop * 100:g}n" for name, start, stop in bench.LOGIC_WINDOWS]
     return "\n".join(lines + [f"logic_cpu seconds={cpu}"])
 
 
@@ -26,7 +26,7 @@ def signals(pumps=STEADY + SINGLE, latency=0.7e-9, to_recharge=3.0e-9, to_pump=3
     to_recharge runs from PUMP_EN falling to RECH_ENB falling, to_pump from RECH_EN falling to PUMP_EN
     rising; RECH_EN follows RECH_ENB by one inverter. A pump listed right after another is a separate pulse.
     """
-    times = np.arange(0, benches.LOGIC_CYCLES * PERIOD, STEP)
+    times = np.arange(0, bench.LOGIC_CYCLES * PERIOD, STEP)
     phase = np.mod(times, PERIOD)
     clock = np.where(phase >= PERIOD / 2, VDD, 0.0)
     pump = np.zeros_like(times)

@@ -5,7 +5,8 @@ import json
 import klayout.db as db
 import pytest
 
-from aruslope import logic as gates_of, netlist
+from aruslope import netlist
+from aruslope.sizing import logic as gates_of
 from aruslope.layout import cell, logic, schematic, symmetry
 from aruslope.layout.cell import LayoutError
 

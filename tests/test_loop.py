@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from aruslope import loop
+from aruslope.sizing import loop
 
 
 def bilateral():

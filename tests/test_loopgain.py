@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from aruslope import loopgain
+from aruslope.benches import loopgain
 
 FREQUENCIES = np.logspace(3, 9, 241)
 
@@ -35,7 +35,7 @@ GENTLE, MIDDLE, STEEP = two_poles(1e4, 1e3, 6e7), two_poles(1e4, 1e3, 2.8e7), tw
 
 
 def measured(gain):
-    from aruslope import loop
+    from aruslope.sizing import loop
     return loop.margins(FREQUENCIES, gain)
 
 

@@ -1,10 +1,11 @@
 import re
 
-from aruslope import kit, netlist, sizing, spec
+from aruslope import kit, netlist, spec
+from aruslope.sizing import pump as sizing_pump
 
 
 def render(root, tmp_path):
-    packet = sizing.size_packet(spec.load(root / "specs/cix_channel.toml"), kit.corners(root / "signoff/channel.limits.toml"))
+    packet = sizing_pump.size_packet(spec.load(root / "specs/cix_channel.toml"), kit.corners(root / "signoff/channel.limits.toml"))
     return netlist.render_pump({"packet": packet}, tmp_path / "aru_pump.spice")
 
 

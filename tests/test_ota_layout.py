@@ -7,7 +7,8 @@ import klayout.db as db
 import pytest
 
 from aruslope import cli, netlist
-from aruslope.layout import cell, ota, pcells, schematic, symmetry
+from aruslope import pcells
+from aruslope.layout import cell, ota, schematic, symmetry
 from aruslope.layout.cell import DUMMY, Generator, LayoutError
 
 

@@ -3,7 +3,9 @@ import json
 import numpy as np
 import pytest
 
-from aruslope import overload, transfer, waveforms
+from aruslope import waveforms
+from aruslope.benches import overload as bench, transfer
+from aruslope.sizing import overload
 
 PERIOD = 100e-9
 NANO = 1e-9
@@ -67,7 +69,7 @@ class Spec:
 
 
 def test_predict_of_a_small_sizing():
-    section = overload.burst_form({"overload": overload.predict(Spec(), small_sizing())}, 200)
+    section = bench.burst_form({"overload": overload.predict(Spec(), small_sizing())}, 200)
     assert section["burst_current"] == pytest.approx(500 * NANO)
     assert section["burst_length"] == pytest.approx(20e-6)
     assert section["current"] == pytest.approx(100 * NANO)
@@ -85,8 +87,8 @@ def test_predict_of_a_small_sizing():
 def test_both_burst_forms_are_predicted_and_no_other():
     sizing = {"overload": overload.predict(Spec(), small_sizing())}
     assert [form["burst_cycles"] for form in sizing["overload"]["bursts"]] == [overload.BURST_CYCLES, overload.FULL_BURST_CYCLES]
-    with pytest.raises(overload.OverloadError, match="no burst of 70 periods"):
-        overload.burst_form(sizing, 70)
+    with pytest.raises(bench.OverloadBenchError, match="no burst of 70 periods"):
+        bench.burst_form(sizing, 70)
 
 
 def test_predict_refuses_a_burst_below_full_scale():
@@ -105,26 +107,26 @@ def falls(count=2000):
 
 def test_burst_rate_of_a_pump_on_every_second_cycle():
     pumps = [12 * PERIOD + 1e-9 + 2 * index * PERIOD for index in range(100)]
-    assert overload.burst_rate(pumps, falls(), 200 * PERIOD) == (1.0, 188)
+    assert bench.burst_rate(pumps, falls(), 200 * PERIOD) == (1.0, 188)
 
 
 def test_burst_rate_of_three_pumps_in_four_cycles():
     pumps = sorted(12 * PERIOD + 1e-9 + PERIOD * cycle for block in range(50) for cycle in (4 * block, 4 * block + 1, 4 * block + 3))
-    rate, _ = overload.burst_rate(pumps, falls(), 200 * PERIOD)
+    rate, _ = bench.burst_rate(pumps, falls(), 200 * PERIOD)
     assert rate == pytest.approx(1.5)
 
 
 def test_burst_rate_of_one_pump_missed():
     pumps = [12 * PERIOD + 1e-9 + 2 * index * PERIOD for index in range(100) if index != 40]
-    rate, cycles = overload.burst_rate(pumps, falls(), 200 * PERIOD)
+    rate, cycles = bench.burst_rate(pumps, falls(), 200 * PERIOD)
     assert rate == pytest.approx((cycles / 2 - 1) / (cycles / 2))
 
 
 def test_burst_rate_refuses_no_pump_and_too_short_a_burst():
-    with pytest.raises(overload.OverloadError, match="no pump"):
-        overload.burst_rate([], falls(), 200 * PERIOD)
-    with pytest.raises(overload.OverloadError, match="no two whole cycles"):
-        overload.burst_rate([199 * PERIOD + 1e-9], falls(), 200 * PERIOD)
+    with pytest.raises(bench.OverloadBenchError, match="no pump"):
+        bench.burst_rate([], falls(), 200 * PERIOD)
+    with pytest.raises(bench.OverloadBenchError, match="no two whole cycles"):
+        bench.burst_rate([199 * PERIOD + 1e-9], falls(), 200 * PERIOD)
 
 
 def spaced(start, count):
@@ -138,12 +140,12 @@ def test_recovery_end_takes_the_first_free_cycle_after_the_burst(gaps):
     cycles = spaced(0, 21) + spaced(43, 40)
     cycles += spaced(cycles[-1] + gaps[0], 10)
     cycles += spaced(cycles[-1] + gaps[1], 3)
-    assert overload.recovery_end([cycle * PERIOD for cycle in cycles], PERIOD, 100 * PERIOD) == pytest.approx(123 * PERIOD)
+    assert bench.recovery_end([cycle * PERIOD for cycle in cycles], PERIOD, 100 * PERIOD) == pytest.approx(123 * PERIOD)
 
 
 def test_recovery_end_refuses_a_train_that_never_slows():
-    with pytest.raises(overload.OverloadError, match="does not slow down"):
-        overload.recovery_end(list(np.arange(0, 100) * 2 * PERIOD), PERIOD, 50 * PERIOD)
+    with pytest.raises(bench.OverloadBenchError, match="does not slow down"):
+        bench.recovery_end(list(np.arange(0, 100) * 2 * PERIOD), PERIOD, 50 * PERIOD)
 
 
 # figures from waveforms of an ideal channel
@@ -154,7 +156,7 @@ def pulse(times, start, stop, high=3.3):
 
 def waveform_of(sizing, kind="layout", broken=None):
     """CK, PUMP, RSTN, the pump and recharge drives, OUT and IN of an ideal channel that follows the cycle model."""
-    section = overload.burst_form(sizing)
+    section = bench.burst_form(sizing)
     predicted = section["corners"]["tt"][kind]
     release = 1050 * NANO
     times = np.arange(0, release + section["burst_length"] + 1.4 * predicted["recovery"] + 2e-6, 1e-9)
@@ -204,10 +206,10 @@ def sized():
 
 def test_figures_of_an_ideal_channel(sized):
     times, signals = waveform_of(sized)
-    results = overload.figures(sized, "tt", times, signals, 0.5e-12)
+    results = bench.figures(sized, "tt", times, signals, 0.5e-12)
     assert results["pumps_per_two_cycles"] == 1 and results["missed_recharges"] == 0
     assert results["recovery_pred_dev_pct"] < 0.1
-    assert results["overload_packet_fc"] == pytest.approx(overload.burst_form(sized)["corners"]["tt"]["layout"]["packets"][0] * 1e15,
+    assert results["overload_packet_fc"] == pytest.approx(bench.burst_form(sized)["corners"]["tt"]["layout"]["packets"][0] * 1e15,
                                                           rel=5e-3)
     # the counters read full scale, one target packet every second cycle, in the frame of the burst
     assert results["burst_frame_restart_na"] == pytest.approx(250, rel=1e-9)
@@ -226,7 +228,7 @@ def test_figures_count_a_pump_held_over_its_recharge_cycle(sized):
         signals[5][inside] = 3.3
 
     times, signals = waveform_of(sized, broken=hold)
-    assert overload.figures(sized, "tt", times, signals, 0.5e-12)["missed_recharges"] == 1
+    assert bench.figures(sized, "tt", times, signals, 0.5e-12)["missed_recharges"] == 1
 
 
 def test_figures_refuse_a_pump_before_the_release(sized):
@@ -234,8 +236,8 @@ def test_figures_refuse_a_pump_before_the_release(sized):
         signals[1] += pulse(times, 300 * NANO, 390 * NANO)
 
     times, signals = waveform_of(sized, broken=early)
-    with pytest.raises(overload.OverloadError, match="before the release"):
-        overload.figures(sized, "tt", times, signals, 0.5e-12)
+    with pytest.raises(bench.OverloadBenchError, match="before the release"):
+        bench.figures(sized, "tt", times, signals, 0.5e-12)
 
 
 @pytest.mark.parametrize("fault, message", [("release", "never released"), ("clock", "CK never rises"),
@@ -250,27 +252,27 @@ def test_figures_refuse_a_broken_run(sized, fault, message):
             signals[1][:] = 0.0
 
     times, signals = waveform_of(sized, broken=breaking)
-    with pytest.raises(overload.OverloadError, match=message):
-        overload.figures(sized, "tt", times, signals, 0.5e-12)
+    with pytest.raises(bench.OverloadBenchError, match=message):
+        bench.figures(sized, "tt", times, signals, 0.5e-12)
 
 
 def test_figures_refuse_an_unknown_corner(sized):
     times, signals = waveform_of(sized)
-    with pytest.raises(overload.OverloadError, match="nokit_corner"):
-        overload.figures(sized, "nokit_corner", times, signals, 0.5e-12)
+    with pytest.raises(bench.OverloadBenchError, match="nokit_corner"):
+        bench.figures(sized, "nokit_corner", times, signals, 0.5e-12)
 
 
 def test_garbled_waveforms_fail(tmp_path):
     path = tmp_path / "overload.txt"
     path.write_text("1 2 3\n" * 20)
     with pytest.raises(waveforms.WaveformError):
-        waveforms.read(path, len(overload.VECTORS), repeats=True)
+        waveforms.read(path, len(bench.VECTORS), repeats=True)
 
 
 def test_command_without_the_signoff_environment_fails(monkeypatch, capsys):
     for name in ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
-    assert overload.main([]) == 2
+    assert bench.main([]) == 2
     assert "overload: the sign-off environment lacks" in capsys.readouterr().err
 
 
@@ -285,13 +287,13 @@ def built(root):
 
 
 def test_deck_of_the_default_specification(built):
-    values = overload.context(built, "tt", includes=["header.spice", "cells.spice"])
+    values = bench.context(built, "tt", includes=["header.spice", "cells.spice"])
     times = values["record"]
     period = 1 / built["clock_frequency"]
     assert (times["release"] / period) % 1 == pytest.approx(0.5)
     assert times["burst_end"] - times["release"] == pytest.approx(overload.BURST_CYCLES * period)
-    predicted = overload.burst_form(built)["corners"]["tt"]["layout"]["recovery"]
-    assert times["stop"] - times["burst_end"] > (1 + overload.RECOVERY_MARGIN) * predicted
+    predicted = bench.burst_form(built)["corners"]["tt"]["layout"]["recovery"]
+    assert times["stop"] - times["burst_end"] > (1 + bench.RECOVERY_MARGIN) * predicted
     assert values["inputs"][0]["points"][1].endswith(" 5e-07") and values["inputs"][0]["points"][3].endswith(" 1e-07")
     text = transfer.netlist.environment().get_template("channel.sp.j2").render(**values, **transfer.SOLVERS[0])
     assert text.startswith("* overload:") and "v(xdut.rech_enb)" in text and "wrdata overload.txt" in text
@@ -306,17 +308,17 @@ def test_decided_peak_reads_out_before_the_edges_in_either_order(late):
     out = 1.2 + 0.01 * np.clip(1 - np.abs(times - top) / (5 * PERIOD), 0, 1)
     for edge in rises:
         out += 0.05 * ((times > edge + 10e-9) & (times < edge + 20e-9))
-    assert overload.decided_peak(times, out, rises, 0.0, 2.2e-6) == pytest.approx(1.21, abs=1e-5)
-    with pytest.raises(overload.OverloadError, match="no rising CK edge"):
-        overload.decided_peak(times, out, rises, 0.0, 40e-9)
+    assert bench.decided_peak(times, out, rises, 0.0, 2.2e-6) == pytest.approx(1.21, abs=1e-5)
+    with pytest.raises(bench.OverloadBenchError, match="no rising CK edge"):
+        bench.decided_peak(times, out, rises, 0.0, 40e-9)
 
 
 @pytest.mark.parametrize("text, cycles", [("50", 50), ("200.0", 200)])
 def test_burst_parameter(text, cycles):
-    assert overload.burst_cycles(text) == cycles
+    assert bench.burst_cycles(text) == cycles
 
 
 @pytest.mark.parametrize("text", ["200.5", "0", "twenty", ""])
 def test_burst_parameter_refuses_garble(text):
-    with pytest.raises(overload.OverloadError, match="burst parameter"):
-        overload.burst_cycles(text)
+    with pytest.raises(bench.OverloadBenchError, match="burst parameter"):
+        bench.burst_cycles(text)

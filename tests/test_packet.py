@@ -4,7 +4,9 @@ import subprocess
 
 import pytest
 
-from aruslope import benches, kit, packet, sizing, spec
+from aruslope import kit, netlist, spec
+from aruslope.benches import packet
+from aruslope.sizing import pump as sizing_pump
 
 TARGET = 50e-15
 BITS = 5
@@ -177,14 +179,14 @@ def run_deck(root, cases, tmp_path, charges):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     corners = kit.corners(root / "signoff/channel.limits.toml")
-    packet_sizing = sizing.size_packet(spec.load(root / "specs/cix_channel.toml"), corners)
-    packet_sizing["settle"] = sizing.settling(packet_sizing, corners, root / "build/gmid")
-    context = benches.packet_context({"packet": packet_sizing, "clock_frequency": 10e6}, cell_include="stub.spice")
+    packet_sizing = sizing_pump.size_packet(spec.load(root / "specs/cix_channel.toml"), corners)
+    packet_sizing["settle"] = sizing_pump.settling(packet_sizing, corners, root / "build/gmid")
+    context = packet.packet_context({"packet": packet_sizing, "clock_frequency": 10e6}, cell_include="stub.spice")
     stub = (cases / "packet" / "stub_pump.spice").read_text()
     table = ", ".join(f"{code}, {charge:.9e}" for code, charge in enumerate(charges))
-    on_time = 1e-7 - benches.GAP
+    on_time = 1e-7 - sizing_pump.GAP
     (tmp_path / "stub.spice").write_text(stub.replace("{table}", table).replace("{on_time}", f"{on_time:.6e}"))
-    deck = benches.netlist.environment().get_template("packet.sp.j2").render(**context)
+    deck = netlist.environment().get_template("packet.sp.j2").render(**context)
     (tmp_path / "packet.sp").write_text(deck.replace("$ROOT", str(root)))
     done = subprocess.run(["ngspice", "-b", "packet.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120,
                           env={"PATH": "/usr/local/bin:/usr/bin:/bin", "HOME": str(tmp_path)})

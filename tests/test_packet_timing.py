@@ -7,14 +7,16 @@ import sys
 import numpy as np
 import pytest
 
-from aruslope import benches, gmid, kit, netlist, packet, sizing
+from aruslope import benches, gmid, kit, netlist
+from aruslope.benches import packet
+from aruslope.sizing import pump as sizing_pump
 
 MEGAHERTZ = 1e6
 
 
 def sized(root, corners, specification):
-    packet_sizing = sizing.size_packet(specification, corners)
-    packet_sizing["settle"] = sizing.settling(packet_sizing, corners, root / "build/gmid")
+    packet_sizing = sizing_pump.size_packet(specification, corners)
+    packet_sizing["settle"] = sizing_pump.settling(packet_sizing, corners, root / "build/gmid")
     return {"packet": packet_sizing, "clock_frequency": specification.clock_frequency}
 
 
@@ -26,7 +28,7 @@ def seconds(text):
 
 # the default clock keeps the times that the packet figures were signed off with
 def test_default_clock_keeps_the_deck_times(root, corners, default_spec):
-    context = benches.packet_context(sized(root, corners, default_spec))
+    context = packet.packet_context(sized(root, corners, default_spec))
     assert context["lead"] == "20n" and context["slot_length"] == "200n"
     assert context["pump_delay"] == "22.5n" and context["pump_on"] == "97n" and context["recharge_off"] == "102n"
     assert context["windows"][:3] == [("215n", "360n"), ("615n", "760n"), ("1015n", "1160n")]
@@ -39,7 +41,7 @@ def test_default_clock_keeps_the_deck_times(root, corners, default_spec):
 def test_slot_times_follow_the_clock(root, corners, default_spec, frequency):
     design = sized(root, corners, dataclasses.replace(default_spec, clock_frequency=frequency * MEGAHERTZ))
     settle = design["packet"]["settle"]["time"]
-    context = benches.packet_context(design)
+    context = packet.packet_context(design)
     period = 1 / (frequency * MEGAHERTZ)
     slot, lead, edge = seconds(context["slot_length"]), seconds(context["lead"]), seconds(context["edge"])
     pump_delay, pump_on = seconds(context["pump_delay"]), seconds(context["pump_on"])
@@ -69,8 +71,8 @@ def test_slot_times_follow_the_clock(root, corners, default_spec, frequency):
 
 
 def test_every_run_sets_every_slot_code(root, corners, default_spec):
-    text = benches.netlist.environment().get_template("packet.sp.j2").render(
-        **benches.packet_context(sized(root, corners, default_spec)))
+    text = netlist.environment().get_template("packet.sp.j2").render(
+        **packet.packet_context(sized(root, corners, default_spec)))
     search = text[text.index("while more > 0"):text.index("\nend\n")]
     assert sorted(re.findall(r"alterparam (c\d) = \$trial", search)) == [f"c{slot}" for slot in range(6)]
     check = text[text.index("* neighbour check"):]
@@ -82,35 +84,35 @@ def test_every_run_sets_every_slot_code(root, corners, default_spec):
 # the limit of the slot times, just inside and just past it
 def test_clock_just_past_the_limit_is_refused():
     settle = 20e-9
-    highest = (1 - benches.TRIM_MARGIN - benches.TRIM_EDGE) / (benches.GAP + benches.EDGE + settle)
-    assert benches.packet_timing(highest * 0.999, settle).highest_clock == pytest.approx(highest)
-    with pytest.raises(benches.BenchError, match=r"field clock\.frequency = 3\d\.\d+ MHz is too fast"):
-        benches.packet_timing(highest * 1.001, settle)
+    highest = (1 - sizing_pump.TRIM_MARGIN - sizing_pump.TRIM_EDGE) / (sizing_pump.GAP + sizing_pump.EDGE + settle)
+    assert sizing_pump.packet_timing(highest * 0.999, settle).highest_clock == pytest.approx(highest)
+    with pytest.raises(sizing_pump.SizingError, match=r"field clock\.frequency = 3\d\.\d+ MHz is too fast"):
+        sizing_pump.packet_timing(highest * 1.001, settle)
 
 
 @pytest.mark.parametrize("frequency, settle", [(math.nan, 20e-9), (-1e7, 20e-9), (1e7, math.nan), (1e7, -1e-9), (1e7, 0.0)])
 def test_garbled_timing_input_is_refused(frequency, settle):
-    with pytest.raises(benches.BenchError):
-        benches.packet_timing(frequency, settle)
+    with pytest.raises(sizing_pump.SizingError):
+        sizing_pump.packet_timing(frequency, settle)
 
 
 def test_sizing_without_a_settle_time_is_refused(root, corners, default_spec):
     design = sized(root, corners, default_spec)
     del design["packet"]["settle"]
     with pytest.raises(benches.BenchError, match="no settle time"):
-        benches.packet_context(design)
+        packet.packet_context(design)
 
 
 def test_settling_needs_the_tables(root, corners, default_spec, tmp_path):
-    with pytest.raises(sizing.SizingError, match="does not exist"):
-        sizing.settling(sizing.size_packet(default_spec, corners), corners, tmp_path)
+    with pytest.raises(sizing_pump.SizingError, match="does not exist"):
+        sizing_pump.settling(sizing_pump.size_packet(default_spec, corners), corners, tmp_path)
 
 
 # the slowest corner and the least overdrive, with the corners in both orders
 def test_slowest_corner_in_both_orders(root, corners, default_spec):
-    packet_sizing = sizing.size_packet(default_spec, corners)
-    forward = sizing.settling(packet_sizing, corners, root / "build/gmid")
-    backward = sizing.settling(packet_sizing, list(reversed(corners)), root / "build/gmid")
+    packet_sizing = sizing_pump.size_packet(default_spec, corners)
+    forward = sizing_pump.settling(packet_sizing, corners, root / "build/gmid")
+    backward = sizing_pump.settling(packet_sizing, list(reversed(corners)), root / "build/gmid")
     assert forward["time"] == backward["time"]
     slowest = max(forward["corners"], key=lambda name: forward["corners"][name]["pump_tau"])
     assert slowest == "ss_hot"
@@ -119,15 +121,15 @@ def test_slowest_corner_in_both_orders(root, corners, default_spec):
 
 def test_least_trim_overdrive_in_both_orders(root, corners, default_spec):
     slow = dataclasses.replace(default_spec, clock_frequency=1 * MEGAHERTZ)
-    packet_sizing = sizing.size_packet(slow, corners)
+    packet_sizing = sizing_pump.size_packet(slow, corners)
     for order in (corners, list(reversed(corners))):
-        with pytest.raises(sizing.SizingError, match=r"signal\.current_max and clock\.frequency .* at ss_hot"):
-            sizing.settling(packet_sizing, order, root / "build/gmid")
+        with pytest.raises(sizing_pump.SizingError, match=r"signal\.current_max and clock\.frequency .* at ss_hot"):
+            sizing_pump.settling(packet_sizing, order, root / "build/gmid")
 
 
 # the trim overdrive limit, with VTRIMHI set just inside and just past it at ss_hot
 def test_trim_overdrive_just_past_its_limit(root, corners, default_spec):
-    packet_sizing = sizing.size_packet(default_spec, corners)
+    packet_sizing = sizing_pump.size_packet(default_spec, corners)
     slow = next(one for one in corners if one.name == "ss_hot")
     table = gmid.load("ss_hot", "sg13_hv_nmos", root / "build/gmid")
 
@@ -137,11 +139,11 @@ def test_trim_overdrive_just_past_its_limit(root, corners, default_spec):
     low, high = 1.2, 2.5
     for _ in range(40):
         middle = (low + high) / 2
-        low, high = (middle, high) if sizing.trim_overdrive(with_level(middle), slow, table) > sizing.TRIM_OVERDRIVE_MIN else (low, middle)
-    assert sizing.trim_overdrive(with_level(low - 0.002), slow, table) == pytest.approx(sizing.TRIM_OVERDRIVE_MIN, abs=0.003)
-    sizing.settling(with_level(low - 0.002), corners, root / "build/gmid")
-    with pytest.raises(sizing.SizingError, match="at ss_hot"):
-        sizing.settling(with_level(high + 0.002), corners, root / "build/gmid")
+        low, high = (middle, high) if sizing_pump.trim_overdrive(with_level(middle), slow, table) > sizing_pump.TRIM_OVERDRIVE_MIN else (low, middle)
+    assert sizing_pump.trim_overdrive(with_level(low - 0.002), slow, table) == pytest.approx(sizing_pump.TRIM_OVERDRIVE_MIN, abs=0.003)
+    sizing_pump.settling(with_level(low - 0.002), corners, root / "build/gmid")
+    with pytest.raises(sizing_pump.SizingError, match="at ss_hot"):
+        sizing_pump.settling(with_level(high + 0.002), corners, root / "build/gmid")
 
 
 # specifications that the pump cannot serve, refused by the command with the field named
@@ -163,8 +165,8 @@ def test_specification_past_the_pump_is_refused(root, cases, tmp_path, case, wor
 
 def corner_deck(root, design, corner, control):
     """The packet deck of a design at one corner on its schematic, with the kit's models and its own control block."""
-    deck = benches.netlist.environment().get_template("packet.sp.j2").render(
-        **benches.packet_context(design, cell_include="aru_pump.spice", vdd=corner.vdd))
+    deck = netlist.environment().get_template("packet.sp.j2").render(
+        **packet.packet_context(design, cell_include="aru_pump.spice", vdd=corner.vdd))
     models = (f".lib cornerMOShv.lib mos_{corner.process}\n.lib cornerCAP.lib cap_{corner.cap}\n"
               f".temp {corner.temp}\n.options num_threads=1\n")
     title, body = deck.split("\n", 1)
@@ -184,7 +186,7 @@ def test_pump_time_constant_against_simulation(root, corners, default_spec, tmp_
 
     data = np.loadtxt(tmp_path / "current.txt")
     time, current = data[:, 0], np.abs(data[:, 1])
-    start = seconds(benches.packet_context(design)["windows"][0][0])
+    start = seconds(packet.packet_context(design)["windows"][0][0])
     inside = (time > start) & (time < start + 60e-9)
     time, current = time[inside], current[inside]
     peak = int(np.argmax(current))
@@ -193,7 +195,7 @@ def test_pump_time_constant_against_simulation(root, corners, default_spec, tmp_
     measured = -1 / slope
 
     tables = {name: gmid.load("ss_hot", name, root / "build/gmid") for name in gmid.DEVICES}
-    predicted, _ = sizing.time_constants(design["packet"], corner, tables, [31])
+    predicted, _ = sizing_pump.time_constants(design["packet"], corner, tables, [31])
     assert 2e-9 < measured < 2.5e-9
     # the estimate must not be short of the simulation, and a factor of 2 must stand out
     assert 1.0 <= predicted / measured <= 1.3

@@ -3,13 +3,14 @@ import re
 import klayout.db as db
 import pytest
 
-from aruslope import kit, netlist, sizing, spec
-from aruslope.layout import pcells, placer, pump, schematic
+from aruslope import kit, netlist, pcells, spec
+from aruslope.layout import placer, pump, schematic
+from aruslope.sizing import pump as sizing_pump
 
 
 @pytest.fixture(scope="module")
 def design(root, tmp_path_factory):
-    packet = sizing.size_packet(spec.load(root / "specs/cix_channel.toml"), kit.corners(root / "signoff/channel.limits.toml"))
+    packet = sizing_pump.size_packet(spec.load(root / "specs/cix_channel.toml"), kit.corners(root / "signoff/channel.limits.toml"))
     folder = tmp_path_factory.mktemp("pump")
     netlist.render_pump({"packet": packet}, folder / "aru_pump.spice")
     return {"packet": packet}, folder / "aru_pump.spice"
@@ -182,7 +183,7 @@ def test_sheet_over_an_inner_unit_matches_the_sizing(drawn, design):
     plate = instance.cell.bbox_per_layer(pcells.layer(layout, "Metal5")).transformed(instance.trans)
     mim = instance.cell.bbox_per_layer(pcells.layer(layout, "MIM")).transformed(instance.trans)
     covered = ((db.Region(plate) - db.Region(mim)) & sheet).area() * 1e-18
-    geometry = pump.unit_geometry(design[0]["packet"]["unit_side"])
+    geometry = sizing_pump.unit_geometry(design[0]["packet"]["unit_side"])
     assert covered == pytest.approx(geometry.plate**2 - geometry.mim**2, rel=1e-6)
     assert geometry.pitch == pytest.approx(pitch * 1e-9)
 

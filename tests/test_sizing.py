@@ -4,7 +4,8 @@ import types
 
 import pytest
 
-from aruslope import kit, sizing, spec
+from aruslope import kit, spec
+from aruslope.sizing import pump as sizing
 
 
 @pytest.fixture(scope="module")

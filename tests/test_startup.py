@@ -3,7 +3,9 @@ import json
 import numpy as np
 import pytest
 
-from aruslope import follower, gmid, kit, startup, transfer, waveforms
+from aruslope import gmid, kit, waveforms
+from aruslope.benches import startup as bench, transfer
+from aruslope.sizing import follower, startup
 
 PERIOD = 100e-9
 NANO = 1e-9
@@ -94,19 +96,19 @@ def widths(pumps, width=0.9 * PERIOD):
 def test_regular_train_of_the_extracted_channel():
     # runs of pumps on every second cycle and a five-cycle gap, as the channel pumps at 193 nA
     pumps = train([2, 2, 2, 2, 2, 2, 5, 2, 2, 2, 2, 2, 2, 5])
-    assert startup.regular(pumps, widths(pumps), PERIOD, 2.59)
+    assert bench.regular(pumps, widths(pumps), PERIOD, 2.59)
 
 
 @pytest.mark.parametrize("ratio, expected", [(1.19, True), (1.21, False), (0.81, True), (0.79, False)])
 def test_regular_mean_interval_just_either_side_of_its_band(ratio, expected):
     # the train's mean interval is ratio times the predicted one
     pumps = train([3] * 10)
-    assert startup.regular(pumps, widths(pumps), PERIOD, 3 / ratio, tolerance=0.2) == expected
+    assert bench.regular(pumps, widths(pumps), PERIOD, 3 / ratio, tolerance=0.2) == expected
 
 
 def test_regular_refuses_a_pump_without_its_recharge():
     pumps = train([3, 3, 1, 4, 3, 3, 3, 3, 3])
-    assert not startup.regular(pumps, widths(pumps), PERIOD, 3)
+    assert not bench.regular(pumps, widths(pumps), PERIOD, 3)
 
 
 @pytest.mark.parametrize("gap_first", [True, False])
@@ -115,20 +117,20 @@ def test_regular_refuses_a_gap_just_past_twice_the_interval_in_either_order(gap_
     for gap, expected in ((6, True), (7, False)):
         intervals = [gap] + [2] * 8 if gap_first else [2] * 8 + [gap]
         pumps = train(intervals)
-        assert startup.regular(pumps, widths(pumps), PERIOD, 2.5) == expected
+        assert bench.regular(pumps, widths(pumps), PERIOD, 2.5) == expected
 
 
 def test_regular_refuses_a_pump_held_over_a_second_cycle():
     pumps = train([3] * 9)
     held = widths(pumps)
     held[4] = 1.6 * PERIOD
-    assert not startup.regular(pumps, held, PERIOD, 3)
+    assert not bench.regular(pumps, held, PERIOD, 3)
 
 
 def test_regular_needs_its_count_of_pumps():
     pumps = train([3] * 7)
-    assert not startup.regular(pumps, widths(pumps), PERIOD, 3, count=8)
-    assert startup.regular(pumps, widths(pumps), PERIOD, 3, count=7)
+    assert not bench.regular(pumps, widths(pumps), PERIOD, 3, count=8)
+    assert bench.regular(pumps, widths(pumps), PERIOD, 3, count=7)
 
 
 # figures from waveforms
@@ -168,7 +170,7 @@ def waveform_of(first=3051.1 * NANO, pumps_in_reset=0, slope=2e6, broken=None):
 
 def test_figures_of_an_ideal_channel():
     times, signals = waveform_of()
-    results = startup.figures(small_sizing(), "tt", times, signals, 0.5e-12)
+    results = bench.figures(small_sizing(), "tt", times, signals, 0.5e-12)
     assert results["starts"] == 1 and results["pumps_in_reset"] == 0
     assert results["first_pump_ns"] == pytest.approx(3051.1, rel=1e-9)
     assert results["first_pump_pred_dev_pct"] == pytest.approx(0, abs=1e-6)
@@ -178,21 +180,21 @@ def test_figures_of_an_ideal_channel():
 
 def test_figures_pick_the_slew_of_the_bench_detector():
     times, signals = waveform_of(slope=4e6)
-    results = startup.figures(small_sizing(), "tt", times, signals, 0.1e-12)
+    results = bench.figures(small_sizing(), "tt", times, signals, 0.1e-12)
     assert results["slew_pred_v_per_us"] == pytest.approx(4.0)
-    with pytest.raises(startup.StartupError, match="no follower slew"):
-        startup.figures(small_sizing(), "tt", times, signals, 0.3e-12)
+    with pytest.raises(bench.StartupBenchError, match="no follower slew"):
+        bench.figures(small_sizing(), "tt", times, signals, 0.3e-12)
 
 
 def test_figures_of_a_first_pump_one_period_late():
     times, signals = waveform_of(first=3151.1 * NANO)
-    results = startup.figures(small_sizing(), "tt", times, signals, 0.5e-12)
+    results = bench.figures(small_sizing(), "tt", times, signals, 0.5e-12)
     assert results["first_pump_pred_dev_pct"] == pytest.approx(100 * 100 / 3051.1, rel=1e-6)
 
 
 def test_a_pump_in_reset_is_no_start():
     times, signals = waveform_of(pumps_in_reset=1)
-    assert startup.figures(small_sizing(), "tt", times, signals, 0.5e-12)["starts"] == 0
+    assert bench.figures(small_sizing(), "tt", times, signals, 0.5e-12)["starts"] == 0
 
 
 def test_no_pump_is_no_start_and_no_first_pump_figure():
@@ -200,7 +202,7 @@ def test_no_pump_is_no_start_and_no_first_pump_figure():
         signals[1][:] = 0.0
 
     times, signals = waveform_of(broken=silence)
-    results = startup.figures(small_sizing(), "tt", times, signals, 0.5e-12)
+    results = bench.figures(small_sizing(), "tt", times, signals, 0.5e-12)
     assert results["starts"] == 0 and "first_pump_pred_dev_pct" not in results
 
 
@@ -218,34 +220,34 @@ def test_figures_refuse_a_broken_run(fault, message):
             signals[0][:] = 0.0
 
     times, signals = waveform_of(broken=breaking)
-    with pytest.raises(startup.StartupError, match=message):
-        startup.figures(small_sizing(), "tt", times, signals, 0.5e-12)
+    with pytest.raises(bench.StartupBenchError, match=message):
+        bench.figures(small_sizing(), "tt", times, signals, 0.5e-12)
 
 
 def test_figures_refuse_an_unknown_corner():
     times, signals = waveform_of()
-    with pytest.raises(startup.StartupError, match="nokit_corner"):
-        startup.figures(small_sizing(), "nokit_corner", times, signals, 0.5e-12)
+    with pytest.raises(bench.StartupBenchError, match="nokit_corner"):
+        bench.figures(small_sizing(), "nokit_corner", times, signals, 0.5e-12)
 
 
 def test_garbled_waveforms_fail(tmp_path):
     path = tmp_path / "startup.txt"
     path.write_text("time value\n" * 20)
     with pytest.raises(waveforms.WaveformError):
-        waveforms.read(path, len(startup.VECTORS), repeats=True)
+        waveforms.read(path, len(bench.VECTORS), repeats=True)
 
 
 def test_command_without_the_signoff_environment_fails(monkeypatch, capsys):
     for name in ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
-    assert startup.main([]) == 2
+    assert bench.main([]) == 2
     assert "startup: the sign-off environment lacks" in capsys.readouterr().err
 
 
 # the deck
 
 def test_deck_of_the_default_specification(sized):
-    values = startup.context(sized, "tt", includes=["header.spice", "cells.spice"])
+    values = bench.context(sized, "tt", includes=["header.spice", "cells.spice"])
     times = values["record"]
     period = 1 / sized["clock_frequency"]
     # released with a rising CK edge, half a period after a falling one
@@ -254,6 +256,6 @@ def test_deck_of_the_default_specification(sized):
     assert times["release"] < times["running_end"] < times["reset_again"] < times["step"] < times["stop"]
     assert values["reset"][0].endswith(" 0") and values["reset"][1].endswith(" {vdd}")
     assert values["inputs"][0]["points"][0].endswith(f"{sized['startup']['corners']['tt']['current']:.6g}")
-    assert values["vectors"] == list(startup.VECTORS)
+    assert values["vectors"] == list(bench.VECTORS)
     text = transfer.netlist.environment().get_template("channel.sp.j2").render(**values, **transfer.SOLVERS[0])
     assert text.startswith("* startup:") and "wrdata startup.txt" in text and "VREF VINTREF 0 PWL(0 0 100n 1.1 " in text

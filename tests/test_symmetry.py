@@ -4,7 +4,8 @@ import shutil
 import klayout.db as db
 import pytest
 
-from aruslope import kit, netlist, sizing, spec
+from aruslope import kit, netlist, spec
+from aruslope.sizing import pump as sizing_pump
 from aruslope.layout import pump, symmetry
 
 PITCH = 1000
@@ -70,7 +71,7 @@ def rules(findings):
 
 @pytest.fixture(scope="module")
 def built(root, tmp_path_factory):
-    packet = sizing.size_packet(spec.load(root / "specs/cix_channel.toml"), kit.corners(root / "signoff/channel.limits.toml"))
+    packet = sizing_pump.size_packet(spec.load(root / "specs/cix_channel.toml"), kit.corners(root / "signoff/channel.limits.toml"))
     folder = tmp_path_factory.mktemp("pump")
     netlist.render_pump({"packet": packet}, folder / "aru_pump.spice")
     drawn = pump.build({"packet": packet}, folder / "aru_pump.spice", folder / "gds" / "aru_pump.gds")

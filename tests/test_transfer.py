@@ -1,10 +1,11 @@
-import copy
 import math
 
 import numpy as np
 import pytest
 
-from aruslope import readout, spec, transfer, waveforms
+from aruslope import spec, waveforms
+from aruslope.benches import transfer
+from aruslope.sizing import transfer as prediction
 
 TARGET = 50e-15
 FREQUENCY = 10e6
@@ -27,20 +28,20 @@ def small_sizing(currents=(10 * NANO, 20 * NANO), reference=10 * NANO, packet=TA
         "comparator": {"threshold": {"VINTTH": 1.2, "margin": 0.1}, "clock_edge": 0.5e-9},
         "logic": {"external_loads": {"PUMP": 32e-15}},
         "transfer": {"currents": list(currents), "reference_current": reference, "current_max": max(currents),
-                     "frames": [100e-6], "leakage": transfer.LEAKAGE, "corners": {"tt": corner}},
+                     "frames": [100e-6], "leakage": prediction.LEAKAGE, "corners": {"tt": corner}},
     }
 
 
 # staircase and segments
 
 def test_staircase_of_the_default_specification():
-    assert [round(value / NANO, 6) for value in transfer.staircase(default_spec())] == [4.7, 10, 20, 50, 100, 200]
+    assert [round(value / NANO, 6) for value in prediction.staircase(default_spec())] == [4.7, 10, 20, 50, 100, 200]
 
 
 def test_staircase_of_another_specification():
     other = default_spec()
     other = spec.Spec(**{**other.__dict__, "current_min": 2 * NANO, "reference_current": 3 * NANO, "current_max": 80 * NANO})
-    assert [round(value / NANO, 6) for value in transfer.staircase(other)] == [2, 3, 5, 10, 20, 50, 80]
+    assert [round(value / NANO, 6) for value in prediction.staircase(other)] == [2, 3, 5, 10, 20, 50, 80]
 
 
 def test_segments_hold_their_pumps_at_the_largest_packet():

@@ -7,7 +7,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import pcells, schematic
+from .. import pcells
+from ..pcells import shapes_of
+from . import schematic
 
 NMOS = "sg13_hv_nmos"
 PMOS = "sg13_hv_pmos"
@@ -67,10 +69,6 @@ def via_array(centre, count, size, space):
 
 def square(centre, side):
     return db.Box(centre[0] - side // 2, centre[1] - side // 2, centre[0] + side - side // 2, centre[1] + side - side // 2)
-
-
-def shapes_of(cell, layer):
-    return sorted((shape.box for shape in cell.each_shape(layer) if shape.is_box()), key=lambda box: (box.left, box.bottom))
 
 
 def balanced(count, widest):

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import comparator, integrator, logic, pcells, pump, schematic
+from .. import pcells
+from . import comparator, integrator, logic, pump, schematic
 from .cell import GUARD_CLEARANCE, M1_SPACE, PIN, ROLE, TAP, Generator, LayoutError, Terminal, read_roles
 
 CELL = "aru_channel"

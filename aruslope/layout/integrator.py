@@ -3,7 +3,8 @@
 import klayout.db as db
 
 from . import ota as amplifier
-from . import pcells, schematic
+from .. import pcells
+from . import schematic
 from .cell import (GUARD_CLEARANCE, NMOS, PIN, PIN_PITCH, TAP, Corridor, Generator, LayoutError, Terminal, read_roles,
                    shapes_of)
 

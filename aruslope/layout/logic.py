@@ -6,7 +6,7 @@ import time
 
 import klayout.db as db
 
-from ..logic import KINDS
+from ..sizing.logic import KINDS
 from . import schematic
 from .cell import NMOS, NTAP, PMOS, TAP, TILE_PITCH, UNIT_SPACE, WELL_MARGIN, Generator, LayoutError, read_roles
 from .ota import number, same, whole

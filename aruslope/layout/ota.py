@@ -6,7 +6,8 @@ import re
 
 import klayout.db as db
 
-from . import pcells, schematic
+from .. import pcells
+from . import schematic
 from .cell import (DUMMY, GUARD_CLEARANCE, NMOS, NTAP, PIN_PITCH, PMOS, TAP, WELL_MARGIN, Corridor, Generator, LayoutError,
                    read_roles, shapes_of, square, unit_order, via_array)
 

@@ -1,23 +1,22 @@
 """Layout of aru_pump: the packet and trim capacitors in one common-centroid array, and their switches."""
 
-import dataclasses
 import math
 import re
 
 import klayout.db as db
 
-from . import pcells, placer, schematic
+from .. import pcells
+from ..sizing import SizingError
+from ..sizing.pump import TM1_SPACE, TV1, array_pitch
+from . import placer, schematic
 from .cell import (GUARD_CLEARANCE, NMOS, PMOS, ROLE, TAP, WELL_MARGIN, WIDE_SPACE, Corridor, Generator, LayoutError,
                    Terminal, balanced, read_roles, shapes_of, square, via_array)
 
 CELL = "aru_pump"
 CAPACITOR = "cap_cmim"
 
-# kit rules used above Metal4, in nm
+# kit rules used above Metal4, in nm, besides the TopMetal1 space and TopVia1 that set the array pitch in the sizing
 TM1_WIDTH = 1640
-TM1_SPACE = 1640
-TV1 = 420
-TV1_ENCLOSURE = 420
 TV2 = 900
 TV2_ENCLOSURE = 500
 TM2_WIDTH = 2000
@@ -44,36 +43,6 @@ def switch_role(device):
         if gate.startswith(prefix):
             return f"switch.{drain}.{phase}"
     return f"switch.{drain}.{gate.lower()}"
-
-
-def array_pitch(patch):
-    """Unit to unit pitch of the array, in nm, set by the space between the TopMetal1 patches of two dummies."""
-    if patch.width() - TV1 < 2 * TV1_ENCLOSURE:
-        raise LayoutError(f"a {patch.width()} nm TopMetal1 patch cannot hold a TopVia1 between dummies")
-    return 10 * math.ceil((patch.width() + TM1_SPACE) / 10)
-
-
-@dataclasses.dataclass(frozen=True)
-class UnitGeometry:
-    """Sides of the MIM and of the Metal5 bottom plate of one unit, and the array pitch, in metres."""
-
-    mim: float
-    plate: float
-    pitch: float
-
-
-def unit_geometry(side):
-    layout = pcells.new_layout()
-    unit = pcells.device(layout, "cmim", w=pcells.microns(side), l=pcells.microns(side))
-    shapes = {name: shapes_of(unit, pcells.layer(layout, name)) for name in ("MIM", "Metal5", "TopMetal1")}
-    for name, found in shapes.items():
-        if len(found) != 1:
-            raise LayoutError(f"the cmim PCell holds {len(found)} {name} shapes, not one")
-    mim, plate = shapes["MIM"][0], shapes["Metal5"][0]
-    if mim.width() != mim.height() or plate.width() != plate.height():
-        raise LayoutError(f"a square cmim of {pcells.microns(side)} came out {mim.width()} x {mim.height()} nm")
-    nm = layout.dbu * 1e-6
-    return UnitGeometry(mim.width() * nm, plate.width() * nm, array_pitch(shapes["TopMetal1"][0]) * nm)
 
 
 class Pump(Generator):
@@ -124,7 +93,10 @@ class Pump(Generator):
         mim = shapes_of(unit, self.layer("MIM"))[0]
         plate = shapes_of(unit, self.layer("Metal5"))[0]
         patch = shapes_of(unit, self.layer("TopMetal1"))[0]
-        pitch = array_pitch(patch)
+        try:
+            pitch = array_pitch(patch)
+        except SizingError as error:
+            raise LayoutError(str(error)) from None
         band = 10 * math.ceil(max(0, TM1_WIDTH - patch.width()) / 10) + 20
         self.pitch, self.mim = pitch, mim
         rows, columns = self.array.rows, self.array.columns

@@ -5,101 +5,29 @@ import sys
 
 import numpy as np
 
-from . import comparator, follower, gmid, transfer, waveforms
-from .timing import NMOS
+from .. import waveforms
+from ..sizing.startup import INTERVAL_TOLERANCE, REFERENCE_STEP, REGULAR_PUMPS, SLEW_SHARES
+from . import transfer
 from .transfer import TransferError, nanoseconds
 
-# VINTREF step of the slew measurement, and the shares of it between which the slew is timed
-REFERENCE_STEP = 0.3
-SLEW_SHARES = (0.2, 0.8)
-# Pumps after the first that must come at the input's rate, their mean interval within this share of the
-# predicted one. The run before the second reset allows the same share on the first pump and every interval.
-REGULAR_PUMPS = 8
-INTERVAL_TOLERANCE = 0.2
-# the follower counts as settled within this share of the step, and the run allows this multiple of that time
-SETTLED = 0.02
+# the run allows this multiple of the time that the follower takes to settle
 SETTLE_MARGIN = 2
 # the step starts this share of a period after a rising CK edge, once the decision's kick has passed
 STEP_PHASE = 0.25
 VECTORS = ("v(CK)", "v(PUMP)", "v(RSTN)", "v(VINTREF)", "v(xdut.out)", "v(IN)")
 
 
-class StartupError(TransferError):
+class StartupBenchError(TransferError):
     pass
 
 
-# predictions
-
-def first_pump(capacitance, swing, frequency, current_max, latency):
-    """Whole periods from the release to the last low decision, the input that puts the crossing of VINTTH half a
-    period after that decision at no more than current_max, and the time of the first pump: decided on the rising
-    edge after the crossing and taken by the logic on the falling edge half a period later."""
-    cycles = math.ceil(capacitance * swing * frequency / current_max - 0.5)
-    if cycles < 2:
-        raise StartupError(f"fields clock.frequency and signal.current_max put the crossing of VINTTH "
-                           f"{capacitance * swing * frequency / current_max:.2f} periods after a reset at the largest "
-                           f"current, too soon for a crossing in mid-period")
-    current = capacitance * swing * frequency / (cycles + 0.5)
-    return cycles, current, (cycles + 1.5) / frequency + latency
-
-
-def follower_step(integrator, corner, tables, detector, step=REFERENCE_STEP, shares=SLEW_SHARES):
-    """The slope between the two shares of the step, as the bench measures it, and the time after which the
-    modelled OUT stays within SETTLED of the step around its final value."""
-    try:
-        times, out = follower.step_response(integrator, corner.name, corner.vdd, tables, detector, step)
-        measured = follower.slope(times, out, step, shares)
-    except (follower.FollowerError, gmid.TableError) as error:
-        raise StartupError(f"start-up: {error}") from None
-    outside = np.nonzero(np.abs(out - out[-1]) > SETTLED * step)[0]
-    return {"detector": detector, "slope": measured, "peak": float(np.max(out)),
-            "settled": float(times[outside[-1] + 1] if len(outside) else times[0])}
-
-
-def predict(spec, sizing, corners, folder):
-    """First pump after reset and the follower slope at every corner, and the input that puts the crossing of VINTTH
-    in mid-period."""
-    try:
-        tables = gmid.corner_tables(corners, folder)
-    except gmid.TableError as error:
-        raise StartupError(f"start-up: {error}") from None
-    integrator, packet = sizing["integrator"], sizing["packet"]
-    reference = packet["references"]["VINTREF"]
-    threshold = sizing["comparator"]["threshold"]["VINTTH"]
-    period = 1 / spec.clock_frequency
-    found = {}
-    for corner in corners:
-        name = corner.name
-        values = integrator["corners"][name]
-        capacitance = values["integration_capacitance"]
-        pedestal = comparator.reset_pedestal(integrator, corner, tables[name][NMOS], reference)
-        swing = threshold - reference - pedestal
-        latency = sizing["logic"]["corners"][name]["latency"]
-        cycles, current, first = first_pump(capacitance, swing, spec.clock_frequency, spec.current_max, latency)
-        loop_packets = sizing["transfer"]["corners"][name]
-        found[name] = {
-            "integration_capacitance": capacitance,
-            "reset_pedestal": pedestal,
-            "swing": swing,
-            "ramp_cycles": cycles,
-            "current": current,
-            "crossing": (cycles + 0.5) * period,
-            "latency": latency,
-            "first_pump": first,
-            "pump_interval": {kind: loop_packets[key] * spec.clock_frequency / current
-                              for kind, key in (("layout", "packet_in_loop"), ("schematic", "packet_in_loop_schematic"))},
-            "slew": [follower_step(integrator, corner, tables[name], detector)
-                     for detector in (spec.detector_min, spec.detector_max)],
-        }
-    return {"reference_step": REFERENCE_STEP, "slew_shares": list(SLEW_SHARES), "regular_pumps": REGULAR_PUMPS,
-            "interval_tolerance": INTERVAL_TOLERANCE, "corners": found}
-
+# the sizing's predictions
 
 def slope_at(predicted, detector):
     for entry in predicted["slew"]:
         if math.isclose(entry["detector"], detector, rel_tol=1e-3):
             return entry["slope"]
-    raise StartupError(f"the sizing predicts no follower slew with {detector:g} F on IN")
+    raise StartupBenchError(f"the sizing predicts no follower slew with {detector:g} F on IN")
 
 
 # the deck
@@ -108,7 +36,7 @@ def timeline(sizing, corner, kind="layout"):
     """Release, end of the regular pumps, the second reset, the VINTREF step and the end of the run."""
     section = sizing["startup"]
     if corner not in section["corners"]:
-        raise StartupError(f"the sizing predicts no start-up at corner {corner}")
+        raise StartupBenchError(f"the sizing predicts no start-up at corner {corner}")
     predicted = section["corners"][corner]
     period = 1 / sizing["clock_frequency"]
     release = (transfer.reset_cycles(sizing) + 0.5) * period
@@ -171,34 +99,34 @@ def slope(times, reference, out, shares=SLEW_SHARES, least_step=REFERENCE_STEP /
     final = float(reference[-1])
     step = final - before
     if step < least_step:
-        raise StartupError(f"VINTREF steps by {step * 1e3:.1f} mV after {after * 1e9:.1f} ns, not by at least "
+        raise StartupBenchError(f"VINTREF steps by {step * 1e3:.1f} mV after {after * 1e9:.1f} ns, not by at least "
                            f"{least_step * 1e3:.0f} mV")
     starts = waveforms.crossings(times, reference, before + step / 2, True, start=after)
     if not starts:
-        raise StartupError("VINTREF never crosses the middle of its step")
+        raise StartupBenchError("VINTREF never crosses the middle of its step")
     base = float(np.interp(starts[0], times, out))
     found = []
     for share in shares:
         crossing = waveforms.crossings(times, out, base + share * step, True, start=starts[0])
         if not crossing:
-            raise StartupError(f"OUT never reaches {100 * share:g} % of the VINTREF step")
+            raise StartupBenchError(f"OUT never reaches {100 * share:g} % of the VINTREF step")
         found.append(crossing[0])
     if not found[1] > found[0]:
-        raise StartupError("OUT reaches the upper share of the step before the lower one")
+        raise StartupBenchError("OUT reaches the upper share of the step before the lower one")
     return (shares[1] - shares[0]) * step / (found[1] - found[0])
 
 
 def figures(sizing, corner, times, signals, cdet, kind="layout"):
     section = sizing["startup"]
     if corner not in section["corners"]:
-        raise StartupError(f"the sizing predicts no start-up at corner {corner}")
+        raise StartupBenchError(f"the sizing predicts no start-up at corner {corner}")
     predicted = section["corners"][corner]
     period = 1 / sizing["clock_frequency"]
     clock, pump, rstn, reference, out, _ = signals
-    level, release = transfer.released(times, clock, rstn, StartupError)
+    level, release = transfer.released(times, clock, rstn, StartupBenchError)
     resets = waveforms.crossings(times, rstn, level, False, start=release)
     if not resets:
-        raise StartupError("RSTN is not pulled low again after the release")
+        raise StartupBenchError("RSTN is not pulled low again after the release")
     again = resets[0]
     rises = waveforms.crossings(times, pump, level, True)
     falls = waveforms.crossings(times, pump, level, False)

@@ -12,7 +12,8 @@ import math
 
 import numpy as np
 
-from . import gmid, kit, timing
+from .. import gmid, kit
+from . import timing
 from .timing import NMOS, PMOS, Stage
 
 # every one of the Monte Carlo samples must stay inside the offset limit; with the predicted sigma at this

@@ -1,4 +1,4 @@
-"""Figures of the packet bench, from the lines that its deck prints.
+"""Packet bench of aru_pump: the deck's values from the sizing, and the figures from the lines that the deck prints.
 
 The deck does the trim search inside ngspice, so that a Monte Carlo sample keeps its mismatch. This
 script replays every decision of that search from the printed charges and refuses the run where the
@@ -11,13 +11,69 @@ import re
 import sys
 from pathlib import Path
 
-from . import cputime, sizing as sizing_module
+from .. import cputime, netlist, sizing as sizing_module
+from ..sizing.pump import EDGE, GAP, TRIM_EDGE, packet_timing
+from . import BenchError, nanoseconds
 
+# measured slots of the deck, and the lead before the first slot and the guard before each window in periods;
+# the switch edges and the other slot times are the sizing's (aruslope.sizing.pump)
+SLOTS = 6
+LEAD = 0.2
+GUARD = 0.05
 LINE = re.compile(r"^packet_run kind=(\w+) code=(\S*)(?: charge=(\S*))?\s*$")
 
 
 class PacketError(ValueError):
     pass
+
+
+# the deck
+
+def packet_context(sizing, cell_include="../netlist/aru_pump.spice", vdd=3.3):
+    packet = sizing["packet"]
+    if "settle" not in packet:
+        raise BenchError("the sizing gives no settle time of the pump; run the sizing again")
+    timing = packet_timing(sizing["clock_frequency"], packet["settle"]["time"])
+    period = timing.period
+    slot = 2 * period
+    # Every code is held for two pumps and only the second is measured. The first pump from the operating
+    # point, or after a trim change, is not a steady-state packet, because the node between a bit's select
+    # and drive switches floats in the recharge cycle and starts where leakage or the old code left it.
+    hold = 2 * slot
+    lead = LEAD * period
+    first = lead + slot
+    measured = [first + index * hold for index in range(SLOTS)]
+    changes = [start - hold + timing.trim_change for start in measured]
+    ends = [start + timing.window_end for start in measured]
+    return {
+        "cell_include": cell_include,
+        "vdd": vdd,
+        "slots": SLOTS,
+        "trim_bits": packet["trim_bits"],
+        "trim_pins": [f"TRIM{bit}" for bit in range(packet["trim_bits"])],
+        "references": packet["references"],
+        "target": f"{packet['target']:.6e}",
+        "gap_ns": f"{GAP * 1e9:g}",
+        "lead": nanoseconds(lead),
+        "edge": nanoseconds(EDGE),
+        "slot_length": nanoseconds(slot),
+        "recharge_off": nanoseconds(period + GAP - EDGE),
+        "pump_delay": nanoseconds(lead + GAP),
+        "pump_on": nanoseconds(period - GAP - EDGE),
+        "switch_times": [nanoseconds(change) for change in changes],
+        "switch_ends": [nanoseconds(change + TRIM_EDGE * period) for change in changes],
+        "windows": [(nanoseconds(start - GUARD * period), nanoseconds(end)) for start, end in zip(measured, ends)],
+        "stops": [""] + [nanoseconds(end + TRIM_EDGE * period) for end in ends],
+        "step": nanoseconds(period / 1000),
+        "max_step": nanoseconds(period / 100),
+    }
+
+
+def render_packet(sizing, output, **options):
+    return netlist.write(netlist.environment().get_template("packet.sp.j2").render(**packet_context(sizing, **options)), output)
+
+
+# figures
 
 
 def _code(text, bits, line):

@@ -1,13 +1,12 @@
 """Packet and trim sizing of the pump, with a prediction for every sign-off corner."""
 
 import dataclasses
-import json
 import math
-from pathlib import Path
 
 import numpy as np
 
-from . import area, benches, comparator, gmid, integrator, kit, logic, overload, spec as specification, startup, timing, transfer
+from .. import gmid, kit
+from . import SizingError, typical as typical_corner
 
 GRID = 10e-9
 MIM_MIN_SIDE = 1.14e-6
@@ -19,12 +18,13 @@ HV_NMOS_VTH = 0.855
 
 # The pump and recharge phases must each bring the packet within this fraction of its final value.
 SETTLE_ACCURACY = 1e-4
+# kit rules of TopMetal1 and TopVia1 that set the array pitch, in nm
+TM1_SPACE = 1640
+TV1 = 420
+TV1_ENCLOSURE = 420
+
 # least gate overdrive of the NMOS switches that drive a set trim plate to VTRIMHI
 TRIM_OVERDRIVE_MIN = 0.1
-
-
-class SizingError(ValueError):
-    pass
 
 
 @dataclasses.dataclass(frozen=True)
@@ -84,6 +84,40 @@ def switch_charge(corner, choices):
     return 0.5 * (pump - recharge)
 
 
+def array_pitch(patch):
+    """Unit to unit pitch of the array, in nm, set by the space between the TopMetal1 patches of two dummies."""
+    if patch.width() - TV1 < 2 * TV1_ENCLOSURE:
+        raise SizingError(f"a {patch.width()} nm TopMetal1 patch cannot hold a TopVia1 between dummies")
+    return 10 * math.ceil((patch.width() + TM1_SPACE) / 10)
+
+
+@dataclasses.dataclass(frozen=True)
+class UnitGeometry:
+    """Sides of the MIM and of the Metal5 bottom plate of one unit, and the array pitch, in metres."""
+
+    mim: float
+    plate: float
+    pitch: float
+
+
+def unit_geometry(side):
+    """The unit's sides and the array pitch, from the kit's cmim PCell."""
+    # klayout.db is loaded here, so that the benches that only read the slot times don't load it
+    from .. import pcells
+
+    layout = pcells.new_layout()
+    unit = pcells.device(layout, "cmim", w=pcells.microns(side), l=pcells.microns(side))
+    shapes = {name: pcells.shapes_of(unit, pcells.layer(layout, name)) for name in ("MIM", "Metal5", "TopMetal1")}
+    for name, found in shapes.items():
+        if len(found) != 1:
+            raise SizingError(f"the cmim PCell holds {len(found)} {name} shapes, not one")
+    mim, plate = shapes["MIM"][0], shapes["Metal5"][0]
+    if mim.width() != mim.height() or plate.width() != plate.height():
+        raise SizingError(f"a square cmim of {pcells.microns(side)} came out {mim.width()} x {mim.height()} nm")
+    nm = layout.dbu * 1e-6
+    return UnitGeometry(mim.width() * nm, plate.width() * nm, array_pitch(shapes["TopMetal1"][0]) * nm)
+
+
 def edge_capacitance(geometry, coupling):
     """Coupling from the top plate sheet to one unit's bottom plate outside its MIM, for a unit inside the array.
 
@@ -101,9 +135,7 @@ def edge_capacitance(geometry, coupling):
 
 
 def array_edge_capacitance(side):
-    from .layout import pump
-
-    return edge_capacitance(pump.unit_geometry(side), kit.plate_coupling())
+    return edge_capacitance(unit_geometry(side), kit.plate_coupling())
 
 
 def trim_plan(need, pump_units, choices):
@@ -146,7 +178,7 @@ def size_packet(spec, corners, choices=Choices(), edge=None):
     # other odd group would leave one unit without its mirror and move its centroid. Where no even count
     # fits at the full pump swing, the swing is lowered in small steps until one does.
     best = None
-    typical_unit = units[_typical(corners).name]
+    typical_unit = units[typical_corner(corners).name]
     steps = round((choices.swing - choices.swing_min) / choices.swing_step)
     for step in range(steps + 1):
         trial = dataclasses.replace(choices, swing=round(choices.swing - step * choices.swing_step, 6))
@@ -326,84 +358,54 @@ def settling(packet, corners, folder):
     return {"accuracy": SETTLE_ACCURACY, "time": math.log(1 / SETTLE_ACCURACY) * slowest, "corners": results}
 
 
-def _typical(corners):
-    for corner in corners:
-        if corner.process == "tt" and corner.cap == "typ":
-            return corner
-    raise SizingError("the corners hold no typical one")
+# The switch edges and the non-overlap of the pump and recharge phases are those of the channel's own
+# drivers, so they stay fixed when the clock changes. Every other time of the packet deck is a fraction
+# of the clock period.
+EDGE = 0.5e-9
+GAP = 2.5e-9
+WINDOW = 0.4
+TRIM_MARGIN = 0.1
+TRIM_EDGE = 0.01
 
 
-def run(spec_path, limits_path, output, tables="build/gmid"):
-    spec = specification.load(spec_path)
-    corners = kit.corners(limits_path)
-    try:
-        packet = size_packet(spec, corners)
-        packet["settle"] = settling(packet, corners, tables)
-        benches.packet_timing(spec.clock_frequency, packet["settle"]["time"])
-    except (SizingError, benches.BenchError) as error:
-        raise SizingError(f"{spec.source}: {error}") from None
-    try:
-        loop = integrator.run(spec, packet, corners, tables)
-    except integrator.IntegratorError as error:
-        raise SizingError(f"{spec.source}: {error}") from None
-    try:
-        clocked = clocked_cells(spec, packet, loop, corners, tables)
-    except (comparator.ComparatorError, logic.LogicError, SizingError) as error:
-        raise SizingError(f"{spec.source}: {error}") from None
-    result = {
-        "generator": "aruslope.sizing",
-        "specification": str(spec_path),
-        "clock_frequency": spec.clock_frequency,
-        "bias_current": spec.bias_current,
-        "packet": packet,
-        "integrator": loop,
-        **clocked,
-        "transfer": transfer.predict(spec, packet, loop, clocked["analog_current"]),
-    }
-    try:
-        result["startup"] = startup.predict(spec, result, corners, tables)
-        result["overload"] = overload.predict(spec, result)
-    except transfer.TransferError as error:
-        raise SizingError(f"{spec.source}: {error}") from None
-    result["area"] = area.estimate(result)
-    output = Path(output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(json.dumps(result, indent=1) + "\n")
-    return result
+@dataclasses.dataclass(frozen=True)
+class PacketTiming:
+    """Times of one slot of the packet deck, from the slot start where recharge opens.
+
+    The pump closes one gap after the slot start and opens one period after it. The charge window ends
+    window_end after the slot start, and the trim code of the next slot changes at trim_change.
+    """
+
+    period: float
+    settle: float
+    window_end: float
+    trim_change: float
+
+    @property
+    def pump_closed(self):
+        return self.period - GAP - EDGE
+
+    @property
+    def highest_clock(self):
+        return (1 - TRIM_MARGIN - TRIM_EDGE) / (GAP + EDGE + self.settle)
 
 
-def clocked_cells(spec, packet, loop, corners, folder):
-    """The pump logic and then the comparator, which drives the logic's COMP input; and the analog current."""
-    try:
-        tables = gmid.corner_tables(corners, folder)
-    except gmid.TableError as error:
-        raise SizingError(f"clocked cells: {error}") from None
-    pump_logic = logic.size(spec, packet, loop, corners, tables)
-    typical = _typical(corners)
-    choices = logic.Choices()
-    width, length = choices.nmos
-    load = (timing.gate_capacitance(tables[typical.name][timing.NMOS], length, width, typical.vdd)
-            + timing.gate_capacitance(tables[typical.name][timing.PMOS], choices.pmos[1], choices.pmos[0], typical.vdd)
-            + choices.pin_wiring)
-    decision = comparator.size(spec, loop, packet["references"], corners, tables, load)
-    limit = integrator.Choices().analog_limit
-    budget = {}
-    for corner in corners:
-        ota = loop["corners"][corner.name]["supply"]
-        comp = decision["corners"][corner.name]["supply"]
-        if ota + comp > limit:
-            raise SizingError(f"field clock.frequency = {spec.clock_frequency / 1e6:g} MHz makes the comparator "
-                              f"draw {comp * 1e6:.2f} uA at {corner.name}, which with the OTA's {ota * 1e6:.2f} uA passes "
-                              f"the {limit * 1e6:g} uA analog row")
-        budget[corner.name] = {"ota": ota, "comparator": comp, "total": ota + comp, "left": limit - ota - comp}
-    return {"comparator": decision, "logic": pump_logic, "analog_current": budget}
+def packet_timing(frequency, settle):
+    """Slot times at a clock, or a refusal where the pump cannot settle inside them.
 
-
-def load(path):
-    path = Path(path)
-    try:
-        return json.loads(path.read_text())
-    except FileNotFoundError:
-        raise SizingError(f"{path} does not exist; run the sizing first") from None
-    except json.JSONDecodeError as error:
-        raise SizingError(f"{path} is not valid JSON ({error})") from None
+    The window holds the recharge edge after the pump opens and its settling, and it closes at least a
+    tenth of a period before the next trim change, which must finish before the next slot starts.
+    """
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise SizingError(f"field clock.frequency must be a positive number, not {frequency!r}")
+    if not (math.isfinite(settle) and settle > 0):
+        raise SizingError(f"the settle time of the pump must be a positive number, not {settle!r}")
+    period = 1 / frequency
+    after_pump = max(WINDOW * period, GAP + EDGE + settle)
+    timing = PacketTiming(period, settle, period + after_pump, period + after_pump + TRIM_MARGIN * period)
+    if timing.pump_closed < settle or timing.trim_change + TRIM_EDGE * period > 2 * period:
+        raise SizingError(
+            f"field clock.frequency = {frequency / 1e6:g} MHz is too fast for the pump, which needs {settle * 1e9:.1f} ns "
+            f"to settle after each switch edge besides the {GAP * 1e9:g} ns non-overlap; at this packet the highest "
+            f"clock that the packet bench can time is {timing.highest_clock / 1e6:.2f} MHz")
+    return timing

@@ -6,17 +6,11 @@ import sys
 
 import numpy as np
 
-from . import logic_bench, readout, transfer, waveforms
+from .. import readout, waveforms
+from ..sizing.overload import BURST_CYCLES, input_charge
+from . import logic as logic_bench, transfer
 from .transfer import TransferError, nanoseconds
 
-# burst and the current after it, in shares of the largest signal current
-BURST_SHARE = 2.5
-RECOVERY_SHARE = 0.5
-# Burst length in periods. The sign-off runs the short burst. The long one is 20 us at 10 MHz, and with the 5.5 pF
-# C_int of the default specification it needs 31 to 43 us to recover, 64 us of extracted channel and 1000 to
-# 1150 s of processor time per corner, so it runs outside CI with the bench parameter burst.
-BURST_CYCLES = 50
-FULL_BURST_CYCLES = 200
 # the run lasts this share longer than the longest predicted recovery, and then holds this many pumps more
 RECOVERY_MARGIN = 0.3
 TAIL_PUMPS = 3
@@ -25,101 +19,17 @@ DECISION_LEAD = 0.3e-9
 VECTORS = ("v(CK)", "v(PUMP)", "v(RSTN)", "v(xdut.pump_en)", "v(xdut.rech_en)", "v(xdut.rech_enb)", "v(xdut.out)", "v(IN)")
 
 
-class OverloadError(TransferError):
+class OverloadBenchError(TransferError):
     pass
 
 
-# predictions
-
-def input_charge(time, burst_current, burst_length, current):
-    """Charge that has left IN since the release, with the burst from the release on."""
-    if time <= burst_length:
-        return burst_current * time
-    return burst_current * burst_length + current * (time - burst_length)
-
-
-def pump_cycles(start, threshold, packets, burst_current, burst_length, current, period, limit):
-    """The state machine cycle by cycle from a release on a rising CK edge. Each rising edge decides on the
-    integrator's charge then, the next falling edge starts a pump if the decision is high and the cycle before was
-    no pump, and a pump's packet has landed by the decision after the next. packets gives the packet during and
-    after the burst. Returns the rising edges whose decisions started a pump, the first edge after the burst
-    whose low decision left a free cycle without one, and the largest charge decided on."""
-    pumps, returned, pumping, peak = [], 0.0, False, start
-    for edge in range(limit):
-        time = edge * period
-        charge = start + input_charge(time, burst_current, burst_length, current) - returned
-        peak = max(peak, charge)
-        if charge > threshold and not pumping:
-            pumps.append(edge)
-            returned += packets[0] if time + period / 2 < burst_length else packets[1]
-            pumping = True
-        elif not pumping and pumps and time + period / 2 > burst_length:
-            return pumps, edge, peak
-        else:
-            pumping = False
-    raise OverloadError(f"the channel does not recover from the burst within {limit} periods")
-
-
-def recovery_time(edge, latency, period, burst_length):
-    """From the end of the burst to the free cycle that shows regular pumping again, timed where its pump would
-    have risen: the falling edge after the deciding edge plus the logic's latency."""
-    return (edge + 0.5) * period + latency - burst_length
-
-
-def predict_burst(spec, sizing, cycles):
-    """Pumps under a burst of so many periods and the recovery after it at every corner, for the layout's and the
-    schematic's packet."""
-    integrator, startup = sizing["integrator"], sizing["startup"]
-    frequency = spec.clock_frequency
-    period = 1 / frequency
-    burst_current = BURST_SHARE * spec.current_max
-    burst_length = cycles * period
-    current = RECOVERY_SHARE * spec.current_max
-    threshold = sizing["comparator"]["threshold"]["VINTTH"] - sizing["packet"]["references"]["VINTREF"]
-    corners = {}
-    for name in sizing["transfer"]["corners"]:
-        capacitance = integrator["corners"][name]["integration_capacitance"]
-        eps = integrator["corners"][name]["eps"]
-        latency = sizing["logic"]["corners"][name]["latency"]
-        start = capacitance * startup["corners"][name]["reset_pedestal"]
-        kinds = {}
-        pump = sizing["packet"]["corners"][name]
-        for kind, at_code in (("layout", pump["packet_at_code"]), ("schematic", pump["schematic"]["packet"][pump["code"]])):
-            # the ramp error grows with the slope between pumps, which the input current sets
-            packets = [at_code * (1 + eps * value / spec.current_max) for value in (burst_current, current)]
-            margin = packets[1] * frequency / 2 - current
-            if margin <= 0:
-                raise OverloadError(f"the {kind} packet at {name} gives a full scale below the {current * 1e9:g} nA after the burst")
-            limit = cycles + math.ceil(4 * burst_current * burst_length / margin / period)
-            pumps, edge, peak = pump_cycles(start, capacitance * threshold, packets, burst_current, burst_length, current,
-                                            period, limit)
-            kinds[kind] = {
-                "packets": packets,
-                "first_pump": (pumps[0] + 0.5) * period + latency,
-                "burst_pumps": sum(1 for pump in pumps if (pump + 0.5) * period < burst_length),
-                "recovery_edge": edge,
-                "recovery": recovery_time(edge, latency, period, burst_length),
-                "out_peak": sizing["packet"]["references"]["VINTREF"] + peak / capacitance,
-            }
-        corners[name] = {"latency": latency, "start_charge": start, **kinds}
-    return {"burst_cycles": cycles, "burst_current": burst_current, "burst_length": burst_length, "current": current,
-            "corners": corners}
-
-
-def predict(spec, sizing):
-    full_scale = sizing["packet"]["target"] * spec.clock_frequency / 2
-    if BURST_SHARE * spec.current_max <= full_scale:
-        raise OverloadError(f"field signal.current_max = {spec.current_max:g} A gives a burst of "
-                            f"{BURST_SHARE * spec.current_max * 1e9:g} nA, which does not pass full scale "
-                            f"({full_scale * 1e9:g} nA)")
-    return {"bursts": [predict_burst(spec, sizing, cycles) for cycles in (BURST_CYCLES, FULL_BURST_CYCLES)]}
-
+# the sizing's predictions
 
 def burst_form(sizing, cycles=BURST_CYCLES):
     for form in sizing["overload"]["bursts"]:
         if form["burst_cycles"] == cycles:
             return form
-    raise OverloadError(f"the sizing predicts no burst of {cycles} periods")
+    raise OverloadBenchError(f"the sizing predicts no burst of {cycles} periods")
 
 
 # the deck
@@ -127,7 +37,7 @@ def burst_form(sizing, cycles=BURST_CYCLES):
 def timeline(sizing, corner, kind="layout", cycles=BURST_CYCLES):
     section = burst_form(sizing, cycles)
     if corner not in section["corners"]:
-        raise OverloadError(f"the sizing predicts no overload at corner {corner}")
+        raise OverloadBenchError(f"the sizing predicts no overload at corner {corner}")
     predicted = section["corners"][corner]
     period = 1 / sizing["clock_frequency"]
     release = (transfer.reset_cycles(sizing) + 0.5) * period
@@ -169,15 +79,15 @@ def context(sizing, corner, includes=(), vdd=3.3, cdet="0.5p", kind="layout", cy
 def burst_rate(pumps, clock_falls, burst_end):
     """Pumps per two periods from the cycle of the first pump to the burst's end, over an even number of cycles."""
     if not pumps:
-        raise OverloadError("no pump follows the release")
+        raise OverloadBenchError("no pump follows the release")
     starts = [fall for fall in clock_falls if fall <= pumps[0]]
     if len(clock_falls) < 2 or not starts:
-        raise OverloadError("the first pump has no falling CK edge before it")
+        raise OverloadBenchError("the first pump has no falling CK edge before it")
     period = clock_falls[1] - clock_falls[0]
     first = starts[-1]
     cycles = 2 * math.floor((burst_end - first) / (2 * period))
     if cycles < 2:
-        raise OverloadError(f"the first pump at {pumps[0] * 1e9:.1f} ns leaves no two whole cycles of the burst")
+        raise OverloadBenchError(f"the first pump at {pumps[0] * 1e9:.1f} ns leaves no two whole cycles of the burst")
     count = sum(1 for pump in pumps if first <= pump < first + cycles * period)
     return count / (cycles / 2), cycles
 
@@ -188,7 +98,7 @@ def recovery_end(pumps, period, burst_end):
     for earlier, later in zip(pumps, pumps[1:]):
         if later - earlier > 2.5 * period and earlier + 2 * period > burst_end:
             return earlier + 2 * period
-    raise OverloadError("the pump train does not slow down after the burst within the run")
+    raise OverloadBenchError("the pump train does not slow down after the burst within the run")
 
 
 def decided_peak(times, out, rises, start, stop, before=DECISION_LEAD):
@@ -196,26 +106,26 @@ def decided_peak(times, out, rises, start, stop, before=DECISION_LEAD):
     kick that each decision and each packet put on OUT."""
     edges = [edge - before for edge in rises if start < edge < stop]
     if not edges:
-        raise OverloadError("no rising CK edge falls inside the overload")
+        raise OverloadBenchError("no rising CK edge falls inside the overload")
     return float(np.max(np.interp(edges, times, out)))
 
 
 def figures(sizing, corner, times, signals, cdet, kind="layout", cycles=BURST_CYCLES):
     section = burst_form(sizing, cycles)
     if corner not in section["corners"]:
-        raise OverloadError(f"the sizing predicts no overload at corner {corner}")
+        raise OverloadBenchError(f"the sizing predicts no overload at corner {corner}")
     predicted = section["corners"][corner][kind]
     frequency = sizing["clock_frequency"]
     period = 1 / frequency
     clock, pump, rstn, pump_en, rech_en, rech_enb, out, vin = signals
-    level, release = transfer.released(times, clock, rstn, OverloadError)
+    level, release = transfer.released(times, clock, rstn, OverloadBenchError)
     burst_end = release + section["burst_length"]
     rises = waveforms.crossings(times, clock, level, True)
     falls = waveforms.crossings(times, clock, level, False)
     pumps = waveforms.crossings(times, pump, level, True)
     early = [time for time in pumps if time < release]
     if early:
-        raise OverloadError(f"{len(early)} pumps come before the release")
+        raise OverloadBenchError(f"{len(early)} pumps come before the release")
 
     rate, counted = burst_rate(pumps, falls, burst_end)
     end = recovery_end(pumps, period, burst_end)
@@ -224,7 +134,7 @@ def figures(sizing, corner, times, signals, cdet, kind="layout", cycles=BURST_CY
     try:
         missed = logic_bench.missed_recharges(times, named, overloaded, falls, rises, level)
     except logic_bench.LogicBenchError as error:
-        raise OverloadError(str(error)) from None
+        raise OverloadBenchError(str(error)) from None
 
     # effective packet under overload, from the charge balance between the first and last pump of the train
     capacitance = sizing["integrator"]["corners"][corner]["integration_capacitance"]
@@ -258,10 +168,10 @@ def figures(sizing, corner, times, signals, cdet, kind="layout", cycles=BURST_CY
             readings = mode(stamps, cycles, target, frequency, 0, 2)
             for name, reading in zip(("burst", "after"), readings):
                 if reading is None:
-                    raise OverloadError(f"the {name} frame gives no reading in {mode.__name__} mode")
+                    raise OverloadBenchError(f"the {name} frame gives no reading in {mode.__name__} mode")
                 results[f"{name}_frame_{mode.__name__}_na"] = reading * 1e9
     except readout.ReadoutError as error:
-        raise OverloadError(f"readout: {error}") from None
+        raise OverloadBenchError(f"readout: {error}") from None
     results["frame_cycles"] = cycles
     results["full_scale_na"] = target * frequency / 2 * 1e9
     return results
@@ -274,9 +184,9 @@ def burst_cycles(text):
     try:
         value = float(text)
     except ValueError:
-        raise OverloadError(f"the burst parameter {text!r} is not a number of periods") from None
+        raise OverloadBenchError(f"the burst parameter {text!r} is not a number of periods") from None
     if not value.is_integer() or value < 1:
-        raise OverloadError(f"the burst parameter {text!r} is not a whole number of periods")
+        raise OverloadBenchError(f"the burst parameter {text!r} is not a whole number of periods")
     return int(value)
 
 

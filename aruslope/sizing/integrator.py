@@ -5,7 +5,8 @@ import math
 
 import numpy as np
 
-from . import gmid, kit, loop
+from .. import gmid, kit
+from . import loop
 
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
 STATES = ("recharge", "pump", "reset")

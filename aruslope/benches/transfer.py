@@ -1,4 +1,5 @@
-"""Transfer bench of aru_channel: predictions, the deck of a corner, its run and the figures."""
+"""Transfer bench of aru_channel: the deck of a corner, its run and the figures, and the command that the start-up and
+overload benches share with it."""
 
 import json
 import math
@@ -11,10 +12,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import benches, calibration, netlist, readout, waveforms
+from .. import calibration, netlist, readout, sizing as sizing_module, waveforms
+from . import clock_pulse
 
-# Leakage at IN of the second review of the plan (finding S1), which the calibration must measure.
-LEAKAGE = 0.15e-9
 # counted pumps per segment, and from which share of the largest current on the larger count
 PUMPS_LOW = 4
 PUMPS_HIGH = 20
@@ -44,47 +44,6 @@ class TransferError(ValueError):
 def nanoseconds(value):
     """A time as SPICE text in ns to 0.1 ps, with as many digits as the whole deck's 100 us need."""
     return f"{value * 1e9:.4f}".rstrip("0").rstrip(".") + "n"
-
-
-# predictions
-
-def staircase(spec):
-    """Input currents of the bench: the reference and the least current, the largest, and the 1-2-5 series between
-    from twice the least current."""
-    points = {spec.current_min, spec.reference_current, spec.current_max}
-    decade = 10.0 ** math.floor(math.log10(spec.current_min))
-    while decade < spec.current_max:
-        for step in (1, 2, 5):
-            value = round(step * decade, 15)
-            if 2 * spec.current_min <= value < spec.current_max:
-                points.add(value)
-        decade *= 10
-    return sorted(points)
-
-
-def predict(spec, packet, loop, analog):
-    """The in-loop packet at the reference current and the analog current, at every corner."""
-    corners = {}
-    for name, values in packet["corners"].items():
-        eps = loop["corners"][name]["eps"]
-        share = spec.reference_current / spec.current_max
-        schematic = values["schematic"]["packet"][values["code"]]
-        corners[name] = {
-            "code": values["code"],
-            "packet": values["packet_at_code"],
-            "packet_in_loop": values["packet_at_code"] * (1 + eps * share),
-            "packet_in_loop_schematic": schematic * (1 + eps * share),
-            "integration_capacitance": loop["corners"][name]["integration_capacitance"],
-            "analog_current": analog[name]["total"],
-        }
-    return {
-        "currents": staircase(spec),
-        "reference_current": spec.reference_current,
-        "current_max": spec.current_max,
-        "frames": list(spec.frames),
-        "leakage": LEAKAGE,
-        "corners": corners,
-    }
 
 
 # the deck
@@ -163,7 +122,7 @@ def channel_values(sizing, corner, includes, vdd, cdet):
         "threshold": f"{sizing['comparator']['threshold']['VINTTH']:g}",
         "bias_current": f"{sizing['bias_current']:g}",
         "pump_load": f"{sizing['logic']['external_loads']['PUMP']:.4g}",
-        **benches.clock_pulse(period, edge),
+        **clock_pulse(period, edge),
         "ramp": nanoseconds(period),
         "step": nanoseconds(period / 1000),
         "max_step": nanoseconds(period / 5),
@@ -441,8 +400,6 @@ def command(bench, context, figures):
 
     context(sizing, run, kind) returns the deck's values, among them a record written to BENCH.json, and
     figures(sizing, run, values, times, signals, kind) the figures from the waveforms."""
-    from . import sizing as sizing_module
-
     try:
         run = signoff_environment()
         sizing = sizing_module.load("build/sizing.json")

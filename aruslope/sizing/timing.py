@@ -5,7 +5,7 @@ import functools
 
 import numpy as np
 
-from . import gmid
+from .. import gmid
 
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
 # points over a swing where a capacitance is averaged

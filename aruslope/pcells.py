@@ -7,7 +7,7 @@ import tempfile
 
 import klayout.db as db
 
-from .. import kit
+from . import kit
 
 LIBRARY = "SG13_dev"
 
@@ -115,3 +115,7 @@ def device(layout, name, **parameters):
     if cell is None:
         raise kit.KitError(f"{LIBRARY} {name} refused {parameters}")
     return cell
+
+
+def shapes_of(cell, layer):
+    return sorted((shape.box for shape in cell.each_shape(layer) if shape.is_box()), key=lambda box: (box.left, box.bottom))

@@ -1,4 +1,5 @@
-"""Figures of the logic bench, from the windows that its deck prints and the waveforms of its run."""
+"""Logic bench of aru_logic: the deck's values from the sizing, and the figures from the windows that the deck prints
+and the waveforms of its run."""
 
 import math
 import os
@@ -8,7 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cputime, sizing as sizing_module, waveforms
+from .. import cputime, netlist, sizing as sizing_module, waveforms
+from ..sizing.pump import EDGE
+from . import clock_pulse, nanoseconds
 
 WINDOW = re.compile(r"^logic_window name=(\w+) start=(\S+) stop=(\S+)\s*$")
 WINDOWS = ("reset", "steady", "single", "reset_again")
@@ -18,6 +21,61 @@ SUFFIXES = {"n": 1e-9, "u": 1e-6, "p": 1e-12, "": 1.0}
 
 class LogicBenchError(ValueError):
     pass
+
+
+# the deck
+
+# Cycles of the logic bench: reset with COMP high, a steady high decision, a single high decision after
+# idle cycles, and reset again with COMP high. Each window counts the pumps that start inside it.
+LOGIC_WINDOWS = (("reset", 0, 4), ("steady", 4, 12), ("single", 14, 22), ("reset_again", 23, 27))
+LOGIC_CYCLES = 28
+DECISION_DELAY = 0.1
+
+
+def logic_context(sizing, cell_include="../netlist/aru_logic.spice", vdd=3.3):
+    period = 1 / sizing["clock_frequency"]
+    edge = sizing["comparator"]["clock_edge"]
+
+    def at(cycles):
+        return nanoseconds(cycles * period)
+
+    def rise(cycle):
+        # COMP follows the decision of the rising edge half a period into the cycle
+        return (cycle + 0.5 + DECISION_DELAY) * period
+
+    def steps(start_level, changes):
+        points, level = [], start_level
+        for time, new_level in changes:
+            points += [{"time": nanoseconds(time), "level": "{vdd}" if level else "0"},
+                       {"time": nanoseconds(time + EDGE), "level": "{vdd}" if new_level else "0"}]
+            level = new_level
+        return points
+
+    comp_points = steps(1, ((rise(11), 0), (rise(16), 1), (rise(17), 0), (rise(22), 1)))
+    rstn_points = steps(0, (((4 - 0.25) * period, 1), ((23 - 0.25) * period, 0)))
+    loads = {net: f"{value:.4g}" for net, value in sizing["logic"]["external_loads"].items()}
+    return {
+        "cell_include": cell_include,
+        "vdd": vdd,
+        **clock_pulse(period, edge),
+        "comp_start": "{vdd}",
+        "comp_points": comp_points,
+        "rstn_start": "0",
+        "rstn_points": rstn_points,
+        "loads": loads,
+        "windows": [{"name": name, "start": at(start), "stop": at(stop)} for name, start, stop in LOGIC_WINDOWS],
+        "step": nanoseconds(period / 1000),
+        "stop": at(LOGIC_CYCLES),
+        "max_step": nanoseconds(period / 200),
+    }
+
+
+def render_logic(sizing, output, **options):
+    text = netlist.environment().get_template("logic.sp.j2").render(**logic_context(sizing, **options))
+    return netlist.write(text, output)
+
+
+# figures
 
 
 def _time(text, line):

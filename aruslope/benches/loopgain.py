@@ -1,4 +1,5 @@
-"""Figures of the loop-gain bench, from the loop gain that its deck writes for each state."""
+"""Loop-gain bench of aru_integrator with aru_pump: the deck's values from the sizing, and the figures from the loop
+gain that the deck writes for each state."""
 
 import math
 import os
@@ -8,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cputime, loop, sizing as sizing_module
+from .. import cputime, netlist, sizing as sizing_module
+from ..sizing import integrator as integrator_module, loop
 
 STATES = ("recharge", "pump", "reset")
 INTEGRATING = ("recharge", "pump")
@@ -18,6 +20,51 @@ SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 class LoopgainError(ValueError):
     pass
+
+
+# the deck
+
+LOOP_STATES = (
+    # name, RST, PUMP_EN, RECH_EN; a reset holds recharge closed and the pump open, as RSTN low does
+    ("recharge", 0, 0, 1),
+    ("pump", 0, 1, 0),
+    ("reset", 1, 0, 1),
+)
+
+
+def loopgain_context(sizing, integrator_include="../netlist/aru_integrator.spice",
+                     pump_include="../netlist/aru_pump.spice", vdd=3.3, cdet="0.5p"):
+    packet, integrator = sizing["packet"], sizing["integrator"]
+    low, high, points_per_decade = integrator_module.SWEEP
+    code = packet["corners"].get("tt", next(iter(packet["corners"].values())))["code"]
+    states = []
+    for index, (name, reset, pump, recharge) in enumerate(LOOP_STATES):
+        states.append({"name": name, "rst": reset, "pump": pump, "recharge": recharge,
+                       "voltage_plot": f"ac{2 * index + 1}", "current_plot": f"ac{2 * index + 2}"})
+    return {
+        "integrator_include": integrator_include,
+        "pump_include": pump_include,
+        "vdd": vdd,
+        "cdet": cdet,
+        "trim_bits": packet["trim_bits"],
+        "trim_pins": [f"TRIM{bit}" for bit in range(packet["trim_bits"])],
+        "trim_levels": ["{vdd}" if code >> bit & 1 else "0" for bit in range(packet["trim_bits"])],
+        "references": packet["references"],
+        "bias_current": f"{sizing['bias_current']:g}",
+        "output_allowance": f"{integrator['output_allowance']:g}",
+        "dc_path": f"{integrator['dc_path']:g}",
+        "states": states,
+        "points_per_decade": points_per_decade,
+        "low": f"{low:g}",
+        "high": f"{high:g}",
+    }
+
+
+def render_loopgain(sizing, output, **options):
+    return netlist.write(netlist.environment().get_template("loopgain.sp.j2").render(**loopgain_context(sizing, **options)), output)
+
+
+# figures
 
 
 def spice_number(text):

@@ -1,4 +1,5 @@
-"""Figures of the comparator bench, from the search lines of its log and the waveforms of its decision run."""
+"""Comparator bench of aru_comp: the deck's values from the sizing, and the figures from the search lines of its log
+and the waveforms of its decision run."""
 
 import math
 import os
@@ -8,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import benches, cputime, sizing as sizing_module, waveforms
+from .. import cputime, netlist, sizing as sizing_module, waveforms
+from . import clock_pulse, nanoseconds
 
 TRIAL = re.compile(r"^comparator_trial vdiff=(\S+) comp=(\S+) supply=(\S+)\s*$")
 OFFSET = re.compile(r"^comparator_offset vdiff=(\S+)\s*$")
@@ -19,6 +21,53 @@ WINDOW_GUARD = 0.02
 
 class ComparatorBenchError(ValueError):
     pass
+
+
+# the deck
+
+# The comparator bench decides over this many cycles at 1 mV of overdrive and measures all but the first two.
+COMPARATOR_CYCLES = 8
+COMPARATOR_SKIPPED = 2
+# the offset search spans this many offset limits either side, in this many halvings
+SEARCH_SPAN = 2.0
+SEARCH_STEPS = 14
+INPUT_STEP = 0.1
+INPUT_EDGE = 1e-9
+
+
+def comparator_context(sizing, cell_include="../netlist/aru_comp.spice", vdd=3.3):
+    comparator = sizing["comparator"]
+    period = 1 / sizing["clock_frequency"]
+    edge = comparator["clock_edge"]
+    changes = []
+    for cycle in range(1, COMPARATOR_CYCLES):
+        start = cycle * period + INPUT_STEP * period
+        before, after = ("+", "-") if cycle % 2 else ("-", "+")
+        changes.append({"start": nanoseconds(start), "end": nanoseconds(start + INPUT_EDGE), "before": before, "after": after})
+    return {
+        "cell_include": cell_include,
+        "vdd": vdd,
+        "threshold": f"{comparator['threshold']['VINTTH']:g}",
+        "load": f"{comparator['load']:.4g}",
+        **clock_pulse(period, edge),
+        "changes": changes,
+        "overdrive": f"{comparator['overdrive']:g}",
+        "search_range": f"{SEARCH_SPAN * comparator['threshold']['limit']:.6g}",
+        "search_steps": SEARCH_STEPS,
+        "trial_stop": nanoseconds(2 * period),
+        "trial_read": nanoseconds(1.95 * period),
+        "stop": nanoseconds((COMPARATOR_CYCLES + 0.25) * period),
+        "step": nanoseconds(period / 1000),
+        "max_step": nanoseconds(period / 1000),
+    }
+
+
+def render_comparator(sizing, output, **options):
+    text = netlist.environment().get_template("comparator.sp.j2").render(**comparator_context(sizing, **options))
+    return netlist.write(text, output)
+
+
+# figures
 
 
 def _number(text, line):
@@ -56,8 +105,8 @@ def parse(text):
                 cpu = cputime.seconds(line, "comparator")
             except ValueError:
                 raise ComparatorBenchError(f"unparsed line {line!r}") from None
-    if len(trials) != benches.SEARCH_STEPS:
-        raise ComparatorBenchError(f"the search ran {len(trials)} trials, not {benches.SEARCH_STEPS}")
+    if len(trials) != SEARCH_STEPS:
+        raise ComparatorBenchError(f"the search ran {len(trials)} trials, not {SEARCH_STEPS}")
     if offset is None:
         raise ComparatorBenchError("no offset was printed")
     if cpu is None:
@@ -126,7 +175,7 @@ def figures(runs, measured, section, corner, period):
     if prediction is None:
         raise ComparatorBenchError(f"the sizing has no comparator prediction for corner {corner!r}")
     limit = section["threshold"]["limit"]
-    span = benches.SEARCH_SPAN * limit
+    span = SEARCH_SPAN * limit
     offset, resolution = replay(runs["trials"], span)
     if not math.isclose(offset, runs["offset"], rel_tol=1e-4, abs_tol=1e-9):
         raise ComparatorBenchError(f"the deck printed an offset of {runs['offset']:g} V, its trials give {offset:g} V")
@@ -157,7 +206,7 @@ def report(folder, sizing, corner, vdd):
         raise ComparatorBenchError("the sizing has no comparator section; run the sizing again")
     period = 1 / sizing["clock_frequency"]
     measured = measure(read_waveforms(folder / "comparator.txt"), period, vdd,
-                       benches.COMPARATOR_CYCLES, benches.COMPARATOR_SKIPPED)
+                       COMPARATOR_CYCLES, COMPARATOR_SKIPPED)
     return figures(runs, measured, sizing["comparator"], corner, period)
 
 

@@ -8,7 +8,8 @@ followed by a recharge cycle and the edge that ends a recharge or idle cycle sam
 
 import dataclasses
 
-from . import gmid, kit, timing
+from .. import gmid, kit
+from . import timing
 from .timing import NMOS, PMOS, Stage
 
 PINS = ("CK", "RSTN", "COMP", "PUMP", "PUMP_EN", "RECH_EN", "RECH_ENB", "RST", "DVDD", "VSS")

@@ -1,0 +1,2 @@
+def late():
+    from .a import anything

@@ -1,0 +1,2 @@
+from ..sizing import pump
+from . import transfer

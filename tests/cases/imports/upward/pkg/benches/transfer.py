@@ -1,0 +1,5 @@
+from .. import kit
+
+
+def sketch():
+    from ..layout import channel

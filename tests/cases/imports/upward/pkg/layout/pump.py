@@ -1,0 +1,2 @@
+from ..sizing import edge
+from pkg.benches import packet

@@ -1,0 +1,5 @@
+from .. import kit
+
+
+def edge():
+    from ..layout import channel

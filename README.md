@@ -32,10 +32,13 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. While rows
 | path | contents |
 |---|---|
 | `specs/cix_channel.toml` | the detector group's inputs |
-| `aruslope/` | the tool: specification reader, sizing, netlists, benches, layout and the bench figures; the channel's benches (`transfer`, `startup`, `overload`) are commands that signoff runs at each corner |
-| `aruslope/templates/` | Jinja2 templates of the cell netlists and the bench decks |
+| `aruslope/` | the tool's shared base: the specification reader (`spec`), the kit's corners, models and PCells (`kit`, `pcells`), the gm/ID tables (`gmid`), the netlist writer (`netlist`), the waveform reader (`waveforms`), the processor time (`cputime`), the readout model (`readout`), the calibration (`calibration`) and the command line (`cli`) |
+| `aruslope/sizing/` | step 2, the sizing: one module per cell (`pump`, `integrator` with the network solver `loop`, `comparator`, `logic`, on the gate delay model `timing`), the channel-level predictions (`transfer`, `startup` with the follower model `follower`, `overload`, `area`), and `channel`, which runs them in order into `build/sizing.json` |
+| `aruslope/benches/` | step 3, the benches: one module per bench that builds its deck's values and reads its figures (`packet`, `loopgain`, `comparator`, `logic`, and the channel's `transfer`, `startup` and `overload`, which are commands that signoff runs at each corner) |
+| `aruslope/layout/` | step 4, the layout generators of every cell, the router and the symmetry check |
+| `aruslope/templates/` | Jinja2 templates: the gm/ID sweep deck, the cell netlists in `cells/` and the bench decks in `benches/` |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `tests/` | unit tests, test inputs in `tests/cases/`, planted faults in `tests/faults/`, and the listed misses |
 | `doc/` | design notes, the design review table and measured run times |
 
-The build steps are `python -m aruslope gmid`, `sizing`, `netlist`, `benches` and `layout`, each reading the previous step's output from `build/`. The first sweeps the hv devices into gm/ID tables at every corner (`doc/gmid.rst`), from which the sizing takes the switch conductances of the pump, the OTA's operating point, and the currents and capacitances of the comparator and the logic gates (`doc/comparator.rst`, `doc/logic.rst`). Once they are built, `.venv/bin/python -m aruslope gmid-max` prints the largest gm/ID of the hv PMOS at 1 uA per device at tt and `ss_hot`.
+The build steps are `python -m aruslope gmid`, `sizing`, `netlist`, `benches` and `layout`, each reading the previous step's output from `build/`. A step imports only the shared base and the steps below it (`tests/test_imports.py` reads every import and holds the package free of import circles). The first sweeps the hv devices into gm/ID tables at every corner (`doc/gmid.rst`), from which the sizing takes the switch conductances of the pump, the OTA's operating point, and the currents and capacitances of the comparator and the logic gates (`doc/comparator.rst`, `doc/logic.rst`). Once they are built, `.venv/bin/python -m aruslope gmid-max` prints the largest gm/ID of the hv PMOS at 1 uA per device at tt and `ss_hot`.
