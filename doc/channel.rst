@@ -47,16 +47,16 @@ comparator and logic), and the counters and the calibration in the calibration n
      - bias current, 1 uA into the channel
    * - ``AVDD``
      - supply
-     - OTA, comparator and pump switches
+     - OTA, comparator core and pump switches
    * - ``DVDD``
      - supply
-     - pump logic
+     - pump logic, and the comparator's inverters and output latch
    * - ``VSS``
      - ground
      - the only ground, and the substrate tie
 
 ``AVDD`` and ``DVDD`` are separate nets in the layout, although the detector group feeds both from the same
-rail, so that the logic's supply current can be read on its own.
+rail, so that the digital current can be read on its own.
 
 Floorplan
 ---------
@@ -154,13 +154,23 @@ sizing puts at 0.16 to 0.25 % at 200 nA, so 0.15 nA more moves it by about two p
 largest distance of the mean readings (current times target packet over effective packet) from their
 best straight line, in % of the largest current.
 
-The analog current is the mean current of ``AVDD`` between the first and last settled pumps of the
-200 nA segment, from the current of the supply source itself. ``idd_digital_ua`` is the same for
-``DVDD`` and is printed only. The figures are compared with the sizing's predictions of the in-loop
-packet at the reference current (the packet at the predicted code, raised by the ramp error at that
-current) and of the analog current (the OTA's and the comparator's). The schematic lacks the
-coupling of the pump array's top plate sheet, so on the schematic the packet is compared with the
-sizing's schematic prediction.
+The supply currents are the mean currents of the deck's sources between the first and last settled pumps
+of the 200 nA segment, read from each source's own current. In the array a 3.3 V rail delivers all that
+``AVDD``, the ``IBIAS`` input and the references source, so ``idd_total_ua`` adds ``AVDD``, ``IBIAS`` and
+every reference that sources current on the mean. ``VPUMPHI`` and ``VTRIMHI`` lift the packet and trim
+plates at each pump and source about the input current between them. ``VPUMPLO`` takes that charge back
+and sinks it, so it is printed (``idd_vpumplo_ua``, negative) and left out of the sum, as are ``VINTREF``
+and ``VINTTH``, which carry almost nothing. The locked row ``analog_current`` holds ``AVDD`` alone, as its
+text says, and the project's row ``analog_current_total`` holds the total to the same 10 uA.
+``idd_digital_ua`` is the same for ``DVDD`` and is printed only.
+
+The figures are compared with the sizing's predictions of the in-loop packet at the reference current
+(the packet at the predicted code, raised by the ramp error at that current) and of the total current:
+the OTA's and the comparator's ``AVDD`` current, the specification's bias current, and what ``VPUMPHI``
+and ``VTRIMHI`` deliver for the packet at the predicted code. The sizing refuses a specification whose
+predicted total leaves less than 0.5 uA of the 10 uA row at any corner. The schematic lacks the coupling of
+the pump array's top plate sheet, so on the schematic the packet is compared with the sizing's schematic
+prediction.
 
 The bench also reads the second half of the 200 nA segment as one frame in both counter modes from
 the simulated ``PUMP`` edges (``segment_continuous_na`` and ``segment_restart_na``).
@@ -168,7 +178,7 @@ the simulated ``PUMP`` edges (``segment_continuous_na`` and ``segment_restart_na
 Simulation
 ^^^^^^^^^^
 
-The run uses Gear integration, saves only the six vectors that the figures use, and places time-step
+The run uses Gear integration, saves only the vectors that the figures use, and places time-step
 marks from 1 ns before to 4 ns after every rising edge of ``CK`` and up to 8 ns after every falling edge.
 Without the marks, and earlier with charge meters built from current-controlled sources on the supplies,
 ngspice's time step collapsed now and then at a clock edge, in decisions a few millivolts from the trip

@@ -8,7 +8,9 @@ pair's common source down, P and Q fall at rates set by ``INP`` and ``INM``, the
 on once P and Q are a threshold below the supply, and X and Y fall together until the latch's NMOS and
 PMOS balance. From there the latch regenerates the difference that the inputs built up. X and Y drive
 two inverters, and the inverters set and clear a NOR latch that holds ``COMP`` through the next
-precharge. ``COMP`` is high when ``INP`` is above ``INM``.
+precharge. ``COMP`` is high when ``INP`` is above ``INM``. The inverters and the output latch only carry the
+decision to the pump logic, so they run from ``DVDD``, in an n-well of their own, and their charge per
+cycle, nearly half of the comparator's, stays off the analog current.
 
 The inverters are there for the offset. Without them, X and Y would load the output latch directly, and
 the gate capacitance that each side sees would depend on the last decision. In a first trial on the
@@ -29,8 +31,12 @@ then low.
      - clock; the comparator precharges while it is low and decides on its rising edge
    * - ``COMP``
      - decision, to the pump logic, held until the next decision
-   * - ``AVDD``, ``VSS``
-     - supply and ground
+   * - ``AVDD``
+     - supply of the pair, the latch and the precharge
+   * - ``DVDD``
+     - supply of the inverters and the output latch, as of the pump logic
+   * - ``VSS``
+     - ground
 
 The pump logic samples ``COMP`` on the falling edge of ``CK``, so the decision must be ready within half
 a clock period (see ``doc/logic.rst``).
@@ -141,7 +147,7 @@ every decision of the search and refuses a run in which the deck and the replay 
 
 The second part runs eight cycles with ``INP`` at the trip point plus and minus 1 mV in turn, so that
 ``COMP`` toggles at every decision, and measures the last six. Two charge meters (current-controlled
-sources into 1 pF) integrate the current of the ``INP`` source and of the supply. The bench prints:
+sources into 1 pF) integrate the current of the ``INP`` source and of each supply. The bench prints:
 
 .. list-table::
    :header-rows: 1
@@ -158,6 +164,8 @@ sources into 1 pF) integrate the current of the ``INP`` source and of the supply
      - mean charge from ``INP`` per decision, and against the prediction
    * - ``idd_comp_ua``, ``idd_pred_dev_pct``
      - mean ``AVDD`` current, and against the prediction
+   * - ``idd_comp_dvdd_ua``, ``idd_dvdd_pred_dev_pct``
+     - mean ``DVDD`` current, and against the prediction
    * - ``cpu_seconds``
      - processor time of the run
 
@@ -302,13 +310,16 @@ Layout
 ------
 
 The core of ``aru_comp`` is drawn mirrored about the axis of its input pair. The pair is a cross-quad (A B
-over B A, a dummy at each end of both rows) in a p+ ring with the tail and the latch NMOS, and the PMOS
-sit in an n-well ring above. The generator draws the common source as a strap and a spine on the axis, CK
+over B A, a dummy at each end of both rows) in a p+ ring with the tail and the latch NMOS. The latch and
+precharge PMOS sit in an n-well ring on ``AVDD`` above it, and the inverter and output latch PMOS in a second
+n-well ring on ``DVDD`` at the top, 2 um from the first, more than the 1.8 um that the kit asks between
+wells of two nets. The generator draws the common source as a strap and a spine on the axis, CK
 from its pin up the axis to the tail, and every crossing of the axis (X and Y in both latch gate rows, P and
 Q between the pair's rows, INP and INM in the lower gate row, COMP and COMPB between the rings) on two Metal3
 tracks one pitch apart. The two X and Y crossings run opposite ways up. The router wires only the left
 half, with every shape and its mirror image as obstacles, and its routes are copied mirrored onto the right
-half. The cell is 18.6 um by 35.1 um (653 um2).
+half. The cell is 24.6 um by 41.4 um (1020 um2). With one n-well ring it was 18.6 um by 35.1 um (653 um2),
+and the second ring and the ``DVDD`` pin added the rest.
 
 The first layout placed the pair as one A B B A row and left the wiring to the router. Its extracted
 offset was -9.9 mV at tt, -12.4 mV at ss_hot and -7.8 mV at ff_cold, from parasitic capacitance that was not

@@ -7,7 +7,7 @@ import pytest
 
 from aruslope import gmid, kit
 from aruslope.benches import comparator as comparator_bench, logic as logic_bench
-from aruslope.sizing import comparator, logic, timing
+from aruslope.sizing import channel as sizing_channel, comparator, logic, pump, timing
 
 TABLES = "build/gmid"
 
@@ -27,7 +27,11 @@ def sized(root):
 
 @dataclasses.dataclass(frozen=True)
 class Clock:
+    """The fields of the default specification that the clocked cells and the analog budget read."""
+
     clock_frequency: float
+    bias_current: float = 1e-6
+    current_max: float = 200e-9
 
 
 def test_mismatch_figures_from_the_kit():
@@ -134,8 +138,9 @@ def test_a_clock_too_fast_for_the_logic_is_refused(sized, corners, tables):
 
 def test_analog_current_left_at_every_corner(sized):
     for name, budget in sized["analog_current"].items():
-        assert budget["total"] == pytest.approx(budget["ota"] + budget["comparator"], rel=1e-12)
-        assert budget["left"] > 0, name
+        parts = budget["ota"] + budget["comparator"] + budget["bias"] + budget["references"]
+        assert budget["total"] == pytest.approx(parts, rel=1e-12)
+        assert budget["left"] >= sizing_channel.ANALOG_RESERVE, name
 
 
 def test_logic_deck_drives_the_windows(sized):
@@ -165,12 +170,33 @@ def test_comparator_deck_searches_twice_the_limit(sized):
 def test_analog_row_just_past_its_limit(root, sized, corners):
     from aruslope.sizing import channel as sizing_module
 
-    # the comparator's charge per cycle hardly moves with the clock, so its current scales with it
+    # The comparator's charge per cycle hardly moves with the clock, so its current scales with it, and the other
+    # parts stay. The row is met with the reserve in hand.
     worst = max(corners, key=lambda corner: (sized["analog_current"][corner.name]["total"], corner.name))
     budget = sized["analog_current"][worst.name]
-    limit = budget["total"] + budget["left"]
-    frequency = sized["clock_frequency"] * (limit - budget["ota"]) / budget["comparator"]
+    limit = budget["total"] + budget["left"] - sizing_module.ANALOG_RESERVE
+    frequency = sized["clock_frequency"] * (limit - budget["total"] + budget["comparator"]) / budget["comparator"]
     served = sizing_module.clocked_cells(Clock(0.98 * frequency), sized["packet"], sized["integrator"], corners, root / TABLES)
     assert max(value["total"] for value in served["analog_current"].values()) < limit
     with pytest.raises(sizing_module.SizingError, match="clock.frequency"):
         sizing_module.clocked_cells(Clock(1.02 * frequency), sized["packet"], sized["integrator"], corners, root / TABLES)
+
+
+def test_comparator_supply_splits_between_its_rails(sized):
+    for corner in sized["comparator"]["corners"].values():
+        charges = corner["supply_charges"]
+        digital = sum(charges[name] for name in comparator.DIGITAL_PARTS)
+        assert corner["supply_digital"] == pytest.approx(digital * sized["clock_frequency"], rel=1e-9)
+        assert corner["supply"] + corner["supply_digital"] == pytest.approx(sum(charges.values()) * sized["clock_frequency"],
+                                                                             rel=1e-9)
+
+
+def test_reference_currents_by_hand():
+    # 18 units and code 5 (bits 0 and 2, 5 units) of 2.5 fF, 1 V and 0.15 V of swing, a 48 fC packet at 200 nA
+    packet = {"pump_units": 18, "trim_units": [1, 2, 4, 8, 16], "swing": 1.0, "trim_swing": 0.15,
+              "corners": {"tt": {"unit_capacitance": 2.5e-15, "code": 5, "packet_at_code": 48e-15}}}
+    found = pump.reference_currents(packet, "tt", 200e-9)
+    assert found["VINTREF"] == 200e-9
+    assert found["VPUMPHI"] == pytest.approx(200e-9 / 48e-15 * 45e-15, rel=1e-12)
+    assert found["VTRIMHI"] == pytest.approx(200e-9 / 48e-15 * 1.875e-15, rel=1e-12)
+

@@ -53,7 +53,8 @@ def test_every_device_carries_its_role(built, design):
     for device in circuit.devices:
         expected[parts[device.name.removeprefix("X")]["role"]] += device.m
     found = collections.Counter(role for role, _, _ in comparator.roles(path))
-    assert found["tap"] == 8
+    # four sides of each of the three rings
+    assert found["tap"] == 12
     del found["tap"]
     assert found == expected
     assert all(isinstance(role, str) and role for role, _ in placed(drawing.top))
@@ -91,7 +92,7 @@ def test_pair_tail_and_latch_nmos_share_the_p_ring(built):
         assert instance.bbox().inside(rings[inside]), role
     assert not rings["ptap1"].overlaps(rings["ntap1"])
     ties = {terminal.net for terminal in drawing.terminals if terminal.layer == "Metal1"}
-    assert ties == {"AVDD", "VSS"}
+    assert ties == {"AVDD", "DVDD", "VSS"}
 
 
 # mirror symmetry about the pair's axis
@@ -130,7 +131,7 @@ def test_every_pin_is_labelled_on_metal3(built, design):
     labels = {shape.text.string: shape.text for shape in drawing.top.shapes(drawing.layer("Metal3.text")).each()}
     metal3 = db.Region(drawing.top.shapes(drawing.layer("Metal3")))
     pins = db.Region(drawing.top.shapes(drawing.layer("Metal3.pin")))
-    assert list(circuit.pins) == ["INP", "INM", "CK", "COMP", "AVDD", "VSS"]
+    assert list(circuit.pins) == ["INP", "INM", "CK", "COMP", "AVDD", "DVDD", "VSS"]
     assert set(labels) == set(circuit.pins)
     for text in labels.values():
         spot = db.Region(db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1))
@@ -396,7 +397,8 @@ def test_a_net_with_two_images_is_refused(design):
 
 
 def test_a_clock_off_the_axis_is_refused(design, tmp_path):
-    text = design[1].read_text().replace(".subckt aru_comp INP INM CK COMP AVDD VSS", ".subckt aru_comp INP INM COMP CK AVDD VSS")
+    text = design[1].read_text().replace(".subckt aru_comp INP INM CK COMP AVDD DVDD VSS",
+                                        ".subckt aru_comp INP INM COMP CK AVDD DVDD VSS")
     path = tmp_path / "aru_comp.spice"
     path.write_text(text)
     with pytest.raises(LayoutError, match="the clock CK must take the axis"):

@@ -24,8 +24,9 @@ def search_lines(trip, span=bench.SEARCH_SPAN * LIMIT, steps=bench.SEARCH_STEPS)
     return "\n".join(lines)
 
 
-def waveforms(delays=(1e-9, 1.2e-9), kick=2e-15, current=1.2e-6, cycles=bench.COMPARATOR_CYCLES, skip_cycle=None):
-    """CK, COMP and the two meters of a comparator whose decision takes delays[0] high and delays[1] low."""
+def waveforms(delays=(1e-9, 1.2e-9), kick=2e-15, current=1.2e-6, cycles=bench.COMPARATOR_CYCLES, skip_cycle=None,
+              digital=0.9e-6):
+    """CK, COMP and the three meters of a comparator whose decision takes delays[0] high and delays[1] low."""
     times = np.arange(0, (cycles + 0.25) * PERIOD, 0.05e-9)
     phase = np.mod(times, PERIOD)
     clock = np.where((phase >= PERIOD / 2) & (phase < PERIOD), VDD, 0.0)
@@ -41,19 +42,19 @@ def waveforms(delays=(1e-9, 1.2e-9), kick=2e-15, current=1.2e-6, cycles=bench.CO
             comp[times >= rise + delay] = level
         kick_meter[times >= rise + 1e-9] += kick
     comp[times < PERIOD / 2 + delays[0]] = 0.0
-    supply = current * times
-    return times, clock, comp, kick_meter, supply
+    return times, clock, comp, kick_meter, current * times, digital * times
 
 
-def table(times, clock, comp, kick, supply):
-    return np.column_stack([times, clock, times, comp, times, kick / bench.METER, times, supply / bench.METER])
+def table(times, clock, comp, kick, supply, digital):
+    return np.column_stack([times, clock, times, comp, times, kick / bench.METER, times, supply / bench.METER, times,
+                            digital / bench.METER])
 
 
 def section():
     return {
         "threshold": {"limit": LIMIT},
         "offset_sigma": SIGMA,
-        "corners": {"tt": {"decision_time": 1.1e-9, "kickback": 2e-15, "supply": 1.0e-6}},
+        "corners": {"tt": {"decision_time": 1.1e-9, "kickback": 2e-15, "supply": 1.0e-6, "supply_digital": 1.0e-6}},
     }
 
 
@@ -97,10 +98,11 @@ def test_worst_decision_is_the_slower_direction(delays):
 
 
 def test_kickback_and_supply_are_read_from_the_meters():
-    measured = bench.measure(waveforms(kick=2.5e-15, current=1.3e-6), PERIOD, VDD, bench.COMPARATOR_CYCLES,
-                             bench.COMPARATOR_SKIPPED)
+    measured = bench.measure(waveforms(kick=2.5e-15, current=1.3e-6, digital=0.7e-6), PERIOD, VDD,
+                             bench.COMPARATOR_CYCLES, bench.COMPARATOR_SKIPPED)
     assert measured["kickback"] == pytest.approx(2.5e-15, rel=1e-6)
     assert measured["supply"] == pytest.approx(1.3e-6, rel=1e-6)
+    assert measured["supply_digital"] == pytest.approx(0.7e-6, rel=1e-6)
 
 
 def test_a_decision_that_does_not_come_is_refused():
@@ -119,13 +121,15 @@ def test_offset_just_inside_and_just_past_its_limit(fraction, passes):
 
 def test_deviations_against_the_prediction():
     runs = bench.parse(search_lines(0.0))
-    measured = bench.measure(waveforms((1.32e-9, 1.0e-9), kick=2.41e-15, current=0.79e-6), PERIOD, VDD,
+    measured = bench.measure(waveforms((1.32e-9, 1.0e-9), kick=2.41e-15, current=0.79e-6, digital=1.13e-6), PERIOD, VDD,
                              bench.COMPARATOR_CYCLES, bench.COMPARATOR_SKIPPED)
     values = bench.figures(runs, measured, section(), "tt", PERIOD)
     assert measured["decision"] == pytest.approx(1.32e-9, abs=0.06e-9)
     assert values["decision_pred_dev_pct"] == pytest.approx(100 * (measured["decision"] - 1.1e-9) / 1.1e-9, rel=1e-9)
     assert values["kickback_pred_dev_pct"] == pytest.approx(20.5, abs=0.01)
     assert values["idd_pred_dev_pct"] == pytest.approx(21, abs=0.01)
+    assert values["idd_comp_dvdd_ua"] == pytest.approx(1.13, rel=1e-6)
+    assert values["idd_dvdd_pred_dev_pct"] == pytest.approx(13, abs=0.01)
     assert values["decision_half_period_pct"] == pytest.approx(100 * 1.32e-9 / 50e-9, abs=0.15)
     with pytest.raises(bench.ComparatorBenchError, match="no comparator prediction"):
         bench.figures(runs, measured, section(), "nokit_corner", PERIOD)
@@ -139,7 +143,7 @@ def test_missing_or_garbled_waveforms_are_refused(tmp_path):
     with pytest.raises(bench.ComparatorBenchError, match="garbled"):
         bench.read_waveforms(path)
     data = table(*waveforms())
-    np.savetxt(path, data[:, :6])
+    np.savetxt(path, data[:, :8])
     with pytest.raises(bench.ComparatorBenchError, match="columns"):
         bench.read_waveforms(path)
     data[5, 4] += 1e-12

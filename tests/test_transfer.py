@@ -18,7 +18,7 @@ def default_spec():
 
 def small_sizing(currents=(10 * NANO, 20 * NANO), reference=10 * NANO, packet=TARGET):
     corner = {"code": 15, "packet": packet, "packet_in_loop": packet, "integration_capacitance": 5e-12,
-              "analog_current": 8e-6}
+              "analog_current": 9.24e-6}
     return {
         "clock_frequency": FREQUENCY,
         "bias_current": 1e-6,
@@ -197,7 +197,11 @@ def waveform_of(sizing, packet=TARGET, broken=None):
     vin = np.full_like(times, 1.1)
     avdd = np.full_like(times, -8e-6)
     dvdd = np.full_like(times, -1e-6)
-    signals = [clock, pump, out, vin, avdd, dvdd]
+    # the bias source's own current into the channel, and VINTREF, VINTTH, VPUMPHI, VPUMPLO and VTRIMHI as ngspice
+    # counts them, into the source's positive terminal: VPUMPLO sinks what VPUMPHI and VTRIMHI source
+    bias = np.full_like(times, 1e-6)
+    references = [np.full_like(times, value) for value in (0.0, 0.0, -0.18e-6, 0.24e-6, -0.06e-6)]
+    signals = [clock, pump, out, vin, avdd, dvdd, bias, *references]
     if broken is not None:
         broken(found, times, signals)
     return found, times, signals
@@ -211,10 +215,29 @@ def test_figures_of_an_ideal_channel():
     assert results["qeff_20na_fc"] == pytest.approx(50, rel=1e-3)
     assert results["idd_analog_ua"] == pytest.approx(8, rel=1e-6)
     assert results["idd_digital_ua"] == pytest.approx(1, rel=1e-6)
+    assert results["idd_bias_ua"] == pytest.approx(1, rel=1e-6)
+    assert results["idd_vpumphi_ua"] == pytest.approx(0.18, rel=1e-6)
+    assert results["idd_vpumplo_ua"] == pytest.approx(-0.24, rel=1e-6)
+    assert results["idd_total_ua"] == pytest.approx(9.24, rel=1e-6)
     assert results["idd_pred_dev_pct"] == pytest.approx(0, abs=1e-6)
     assert abs(results["leakage_na"] - 0.15) < 0.01 and abs(results["offset_na"]) < 0.01
     assert results["inl_pct_fs"] < 0.1
     assert results["conv_err_pct"] < 1 and results["conv_err_leak_pct"] < 1
+
+
+@pytest.mark.parametrize("pumphi, pumplo", [(-0.2e-6, 0.1e-6), (0.1e-6, -0.2e-6)])
+def test_total_counts_only_the_references_that_source_current_in_either_order(pumphi, pumplo):
+    times = np.linspace(0, 1e-6, 11)
+    references = [np.full_like(times, value) for value in (0.0, 0.0, pumphi, pumplo, 0.0)]
+    found = transfer.supply_currents(times, np.full_like(times, -8e-6), np.zeros_like(times), np.full_like(times, 1e-6),
+                                     references, 0.0, 1e-6)
+    assert found["idd_total_ua"] == pytest.approx(9.2, rel=1e-9)
+
+
+def test_supply_currents_refuse_a_missing_reference():
+    times = np.linspace(0, 1e-6, 11)
+    with pytest.raises(transfer.TransferError, match="4 reference currents, not 5"):
+        transfer.supply_currents(times, times, times, times, [times] * 4, 0.0, 1e-6)
 
 
 def test_figures_of_a_packet_two_percent_large():

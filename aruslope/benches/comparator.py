@@ -126,20 +126,20 @@ def replay(trials, span):
 
 
 def read_waveforms(path):
-    """Time, CK, COMP and the two charge meters from the columns that wrdata writes."""
+    """Time, CK, COMP and the three charge meters from the columns that wrdata writes."""
     try:
-        times, (clock, comp, kick, supply) = waveforms.read(path, 4)
+        times, (clock, comp, kick, supply, digital) = waveforms.read(path, 5)
     except waveforms.WaveformError as error:
         raise ComparatorBenchError(str(error)) from None
-    return times, clock, comp, kick * METER, supply * METER
+    return times, clock, comp, kick * METER, supply * METER, digital * METER
 
 
 def measure(traces, period, vdd, cycles, skipped):
-    """Decision times, kickback per decision and mean supply current over the measured cycles.
+    """Decision times, kickback per decision and mean AVDD and DVDD currents over the measured cycles.
 
     Even cycles decide high and odd ones low; a cycle whose COMP does not move the expected way is refused.
     """
-    times, clock, comp, kick, supply = traces
+    times, clock, comp, kick, supply, digital = traces
     if times[-1] < cycles * period * (1 - 1e-6):
         raise ComparatorBenchError(f"the run ends at {times[-1] * 1e9:.1f} ns, before its {cycles} cycles")
     level = vdd / 2
@@ -158,9 +158,10 @@ def measure(traces, period, vdd, cycles, skipped):
         before, after = edges[0] - WINDOW_GUARD * period, falls[0] - WINDOW_GUARD * period
         kicks.append(np.interp(after, times, kick) - np.interp(before, times, kick))
     first, last = skipped * period, cycles * period
-    current = (np.interp(last, times, supply) - np.interp(first, times, supply)) / (last - first)
+    currents = [(np.interp(last, times, meter) - np.interp(first, times, meter)) / (last - first) for meter in (supply, digital)]
     worst = max(decisions, key=lambda pair: (pair[0], -pair[1]))
-    return {"decision": worst[0], "decision_cycle": worst[1], "kickback": float(np.mean(kicks)), "supply": float(current)}
+    return {"decision": worst[0], "decision_cycle": worst[1], "kickback": float(np.mean(kicks)), "supply": float(currents[0]),
+            "supply_digital": float(currents[1])}
 
 
 def deviation(measured, predicted):
@@ -192,6 +193,8 @@ def figures(runs, measured, section, corner, period):
         "kickback_pred_dev_pct": deviation(measured["kickback"], prediction["kickback"]),
         "idd_comp_ua": 1e6 * measured["supply"],
         "idd_pred_dev_pct": deviation(measured["supply"], prediction["supply"]),
+        "idd_comp_dvdd_ua": 1e6 * measured["supply_digital"],
+        "idd_dvdd_pred_dev_pct": deviation(measured["supply_digital"], prediction["supply_digital"]),
         "cpu_seconds": runs["cpu"],
     }
 

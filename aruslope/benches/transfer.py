@@ -34,7 +34,10 @@ SOLVERS = ({"trtol": 7, "solver": "klu"}, {"trtol": 30, "solver": "klu"}, {"trto
 MARKS = (-1, -0.5, 0.1, 0.2, 0.35, 0.75, 1.0, 1.5, 2, 3, 4)
 FALLING_MARKS = (1, 2, 3, 4, 5, 6, 8)
 TRIM_LOW, TRIM_HIGH = "0", "{vdd}"
-VECTORS = ("v(CK)", "v(PUMP)", "v(xdut.out)", "v(IN)", "i(VAVDD)", "i(VDVDD)")
+# the deck's source of each reference pin
+REFERENCE_SOURCES = {"VINTREF": "VREF", "VINTTH": "VTHR", "VPUMPHI": "VHI", "VPUMPLO": "VLO", "VTRIMHI": "VTH"}
+VECTORS = ("v(CK)", "v(PUMP)", "v(xdut.out)", "v(IN)", "i(VAVDD)", "i(VDVDD)", "@IBIAS[current]",
+           *(f"i({source})" for source in REFERENCE_SOURCES.values()))
 
 
 class TransferError(ValueError):
@@ -276,6 +279,25 @@ def mean_current(times, current, first, last):
     return float(-np.trapezoid(values, points) / (last - first))
 
 
+def supply_currents(times, avdd, dvdd, bias, references, first, last):
+    """Mean currents in uA between two times: AVDD, DVDD, the IBIAS input and each reference, and their total that a
+    3.3 V rail delivers in the array. The current source's own current is positive into the channel. A reference
+    that sinks current on the mean is left out of the total, because its periphery buffer does not draw that from a
+    rail."""
+    if len(references) != len(REFERENCE_SOURCES):
+        raise TransferError(f"the run gives {len(references)} reference currents, not {len(REFERENCE_SOURCES)}")
+    found = {"idd_analog_ua": mean_current(times, avdd, first, last) * 1e6,
+             "idd_digital_ua": mean_current(times, dvdd, first, last) * 1e6,
+             "idd_bias_ua": -mean_current(times, bias, first, last) * 1e6}
+    sourced = 0.0
+    for name, current in zip(REFERENCE_SOURCES, references):
+        value = mean_current(times, current, first, last) * 1e6
+        found[f"idd_{name.lower()}_ua"] = value
+        sourced += max(value, 0.0)
+    found["idd_total_ua"] = found["idd_analog_ua"] + found["idd_bias_ua"] + sourced
+    return found
+
+
 def split_segment(pumps, clock_rises, begin, end):
     """Stamps of a segment's pumps counted from the last clock edge before begin, and a frame of half its cycles."""
     period = clock_rises[1] - clock_rises[0]
@@ -299,7 +321,7 @@ def figures(sizing, corner, found, times, signals, cdet, kind="layout"):
     predicted = transfer["corners"][corner]
     frequency = sizing["clock_frequency"]
     target = sizing["packet"]["target"]
-    clock, pump, out, vin, avdd, dvdd = signals
+    clock, pump, out, vin, avdd, dvdd, bias, *references = signals
     vdd = float(np.max(clock))
     if not vdd > 0:
         raise TransferError("CK never rises")
@@ -339,9 +361,8 @@ def figures(sizing, corner, found, times, signals, cdet, kind="layout"):
     }
 
     first, last, begin, end = spans[transfer["current_max"]]
-    figures["idd_analog_ua"] = mean_current(times, avdd, first, last) * 1e6
-    figures["idd_digital_ua"] = mean_current(times, dvdd, first, last) * 1e6
-    figures["idd_pred_dev_pct"] = waveforms.deviation(figures["idd_analog_ua"] * 1e-6, predicted["analog_current"])
+    figures.update(supply_currents(times, avdd, dvdd, bias, references, first, last))
+    figures["idd_pred_dev_pct"] = waveforms.deviation(figures["idd_total_ua"] * 1e-6, predicted["analog_current"])
     packet = predicted["packet_in_loop" if kind == "layout" else "packet_in_loop_schematic"]
     figures["qeff_pred_dev_pct"] = waveforms.deviation(packets[reference], packet)
     for current in inputs:

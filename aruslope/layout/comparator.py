@@ -67,7 +67,7 @@ class Piece:
 
 
 class Comparator(Generator):
-    """The comparator being drawn: rows mirrored about the input pair, in an n-well ring and a p+ ring, and
+    """The comparator being drawn: rows mirrored about the input pair, in two n-well rings and a p+ ring, and
     wiring mirrored about the same axis."""
 
     # shared with the OTA
@@ -254,10 +254,10 @@ class Comparator(Generator):
     # blocks
 
     def draw_pmos(self, rows, top):
-        """Every PMOS in one n-well ring tied to their bulk; returns the well."""
+        """The PMOS of rows in one n-well ring tied to their bulk; returns the well."""
         bulks = {device.nets[3] for row in rows for pair in row for device in pair}
         if len(bulks) != 1:
-            raise LayoutError(f"the PMOS devices have the bulks {sorted(bulks)}, and their ring ties one net")
+            raise LayoutError(f"the PMOS devices of one ring have the bulks {sorted(bulks)}, and the ring ties one net")
         row_top = top - NTAP - WELL_MARGIN - GUARD_CLEARANCE
         tiles = self.rows(rows, row_top)
         return self.well_ring(self.symmetric(tiles, row_top + GUARD_CLEARANCE), bulks.pop())
@@ -520,9 +520,11 @@ def draw(sizing, netlist_path, cell=CELL):
     pmos, latch, group, members, tail, beside = comparator.plan()
     comparator.axis = 0
 
-    well = comparator.draw_pmos(pmos, 0)
+    # the buffers and the output latch in a well of their own on DVDD, above the latch PMOS on AVDD
+    outputs = comparator.draw_pmos(pmos[:1], 0)
+    well = comparator.draw_pmos(pmos[1:], outputs.bottom - BLOCK_GAP)
     ring = comparator.draw_nmos(latch, group, members, tail, beside, well.bottom - BLOCK_GAP)
-    for block in (well, ring):
+    for block in (outputs, well, ring):
         comparator.draw("ThickGateOx", block.enlarged(OXIDE_MARGIN, OXIDE_MARGIN))
 
     # The inputs rise in lanes of their own beside the p+ ring, INP on the left and INM on the right, to the

@@ -6,6 +6,9 @@ from pathlib import Path
 from .. import gmid, kit, spec as specification
 from . import SizingError, area, comparator, integrator, logic, overload, pump, startup, timing, transfer, typical
 
+# kept in hand below the analog row for what the prediction leaves out
+ANALOG_RESERVE = 0.5e-6
+
 
 def run(spec_path, limits_path, output, tables="build/gmid"):
     spec = specification.load(spec_path)
@@ -47,7 +50,9 @@ def run(spec_path, limits_path, output, tables="build/gmid"):
 
 
 def clocked_cells(spec, packet, loop, corners, folder):
-    """The pump logic and then the comparator, which drives the logic's COMP input; and the analog current."""
+    """The pump logic and then the comparator, which drives the logic's COMP input; and the analog current, which
+    counts all that a 3.3 V rail delivers in the array: AVDD, the IBIAS input and the references that source
+    current."""
     try:
         tables = gmid.corner_tables(corners, folder)
     except gmid.TableError as error:
@@ -63,11 +68,19 @@ def clocked_cells(spec, packet, loop, corners, folder):
     limit = integrator.Choices().analog_limit
     budget = {}
     for corner in corners:
-        ota = loop["corners"][corner.name]["supply"]
-        comp = decision["corners"][corner.name]["supply"]
-        if ota + comp > limit:
-            raise SizingError(f"field clock.frequency = {spec.clock_frequency / 1e6:g} MHz makes the comparator "
-                              f"draw {comp * 1e6:.2f} uA at {corner.name}, which with the OTA's {ota * 1e6:.2f} uA passes "
-                              f"the {limit * 1e6:g} uA analog row")
-        budget[corner.name] = {"ota": ota, "comparator": comp, "total": ota + comp, "left": limit - ota - comp}
+        references = pump.reference_currents(packet, corner.name, spec.current_max)
+        parts = {"ota": loop["corners"][corner.name]["supply"],
+                 "comparator": decision["corners"][corner.name]["supply"],
+                 "bias": spec.bias_current,
+                 "references": sum(references.values())}
+        total = sum(parts.values())
+        if total + ANALOG_RESERVE > limit:
+            raise SizingError(f"fields clock.frequency and references.bias_current make the channel draw "
+                              f"{total * 1e6:.2f} uA at {corner.name} (OTA {parts['ota'] * 1e6:.2f}, comparator "
+                              f"{parts['comparator'] * 1e6:.2f}, bias {parts['bias'] * 1e6:.2f}, references "
+                              f"{parts['references'] * 1e6:.2f} uA), which with the {ANALOG_RESERVE * 1e6:g} uA in hand "
+                              f"passes the {limit * 1e6:g} uA analog row")
+        budget[corner.name] = {**parts, "reference_currents": references,
+                               "comparator_digital": decision["corners"][corner.name]["supply_digital"],
+                               "total": total, "left": limit - total}
     return {"comparator": decision, "logic": pump_logic, "analog_current": budget}

@@ -21,6 +21,8 @@ from .timing import NMOS, PMOS, Stage
 SIGMA_FRACTION = 1 / 5
 OVERDRIVE = 1e-3
 
+# charges per cycle of the buffers and the output latch, which run from DVDD
+DIGITAL_PARTS = ("buffer", "buffer_through", "output_latch")
 
 class ComparatorError(ValueError):
     pass
@@ -300,7 +302,8 @@ class Corner:
         return charge + self.choices.input_coupling * (self.vdd - low)
 
     def supply_charge(self, decision, precharged):
-        """Charge drawn from AVDD per cycle when the decision changes every cycle.
+        """Charge drawn from both supplies per cycle when the decision changes every cycle, and its parts;
+        DIGITAL_PARTS come from DVDD.
 
         Both pair drains and the winning latch output swing over the whole supply and the losing output
         dips to the latch's balance level. Besides these, the latch PMOS and the buffers conduct through
@@ -384,7 +387,8 @@ def size(spec, integrator, references, corners, tables_by_corner, load, choices=
             "decision": decision,
             "kickback": kick,
             "precharged_source": precharged[0],
-            "supply": charge / period,
+            "supply": (charge - sum(charges[name] for name in DIGITAL_PARTS)) / period,
+            "supply_digital": sum(charges[name] for name in DIGITAL_PARTS) / period,
             "supply_charges": charges,
             "nodes": {"P": model.c_p, "X": model.c_x, "S": model.c_s, "buffer": model.c_buffer, "COMP": model.c_output},
         }

@@ -259,6 +259,20 @@ def size_packet(spec, corners, choices=Choices(), edge=None):
     }
 
 
+
+def reference_currents(packet, corner, current):
+    """Mean currents that the references source at an input current. Each pump lifts the packet units to VPUMPHI and
+    the set trim bits to VTRIMHI, and each recharge brings the packet back to plate B from VINTREF, so VINTREF sources
+    the input current. VPUMPLO takes the plates' charge back and sinks it. The capacitance of plate A's own wiring
+    is not counted."""
+    values = packet["corners"][corner]
+    unit, code = values["unit_capacitance"], values["code"]
+    rate = current / values["packet_at_code"]
+    trim = sum(weight for bit, weight in enumerate(packet["trim_units"]) if code >> bit & 1)
+    return {"VINTREF": current,
+            "VPUMPHI": rate * packet["pump_units"] * unit * packet["swing"],
+            "VTRIMHI": rate * trim * unit * packet["trim_swing"]}
+
 def _slowest_mode(plate_b, branches):
     """Longest time constant of plate B on its switch, with capacitors to A plates that have switches of their own.
 
