@@ -191,9 +191,9 @@ the next of three fixed solver settings (KLU with a truncation tolerance of 7, K
 Results
 -------
 
-The figures below are from the sign-off run on commit 25f4666 (``signoff run signoff/channel.toml -j 6``),
-on the extracted channel, with the predictions of ``build/sizing.json``. Every run passed on the first
-solver setting.
+The figures below are from the CI run of commit 1fe4281 (``.ci/run`` on a clean clone, six cores), on the
+extracted channel, with the predictions of ``build/sizing.json``. Every run passed on the first solver
+setting.
 
 .. list-table:: Transfer bench on the extracted channel
    :header-rows: 1
@@ -205,39 +205,74 @@ solver setting.
      - ``ff_cold``
    * - ``conv_err_pct`` (% of reading)
      - 1
-     - 0.36
-     - 0.70
-     - 0.20
+     - 0.43
+     - 0.72
+     - 0.23
    * - ``conv_err_leak_pct`` (% of reading)
      - 1
-     - 0.35
-     - 0.73
-     - 0.22
+     - 0.41
+     - 0.72
+     - 0.28
    * - ``inl_pct_fs`` (% of 200 nA)
      - 0.5
-     - 0.040
+     - 0.050
      - 0.079
-     - 0.038
-   * - ``idd_analog_ua``
+     - 0.034
+   * - ``idd_analog_ua`` (``AVDD``)
      - 10
-     - 8.30
-     - 7.86
-     - 8.91
-   * - predicted analog current (uA)
+     - 6.88
+     - 6.66
+     - 7.26
+   * - ``idd_bias_ua`` (``IBIAS``)
      -
-     - 7.78
-     - 7.45
-     - 8.16
+     - 1.00
+     - 1.00
+     - 1.00
+   * - ``idd_vintref_ua``
+     -
+     - 0.197
+     - 0.197
+     - 0.192
+   * - ``idd_vpumphi_ua``
+     -
+     - 0.416
+     - 0.433
+     - 0.407
+   * - ``idd_vtrimhi_ua``
+     -
+     - 0.086
+     - 0.034
+     - 0.084
+   * - ``idd_vpumplo_ua`` (sinks, not counted)
+     -
+     - -0.493
+     - -0.465
+     - -0.504
+   * - ``idd_total_ua``
+     - 10
+     - 8.58
+     - 8.32
+     - 8.95
+   * - predicted total (uA)
+     -
+     - 8.21
+     - 8.00
+     - 8.46
    * - ``idd_pred_dev_pct``
      - 20
-     - 6.7
-     - 5.6
-     - 9.2
+     - 4.5
+     - 4.0
+     - 5.8
+   * - ``idd_digital_ua`` (``DVDD``)
+     -
+     - 11.09
+     - 9.60
+     - 12.77
    * - effective packet at 4.7 nA (fC)
      -
-     - 47.31
-     - 48.07
-     - 46.63
+     - 47.33
+     - 48.04
+     - 46.58
    * - predicted in-loop packet (fC)
      -
      - 50.13
@@ -246,32 +281,37 @@ solver setting.
    * - ``qeff_pred_dev_pct``
      - 5
      - 5.6
-     - 3.7
-     - 6.8
+     - 3.8
+     - 6.9
    * - effective packet at 200 nA (fC)
      -
-     - 47.46
-     - 48.38
+     - 47.50
+     - 48.36
      - 46.64
    * - drift of the leakage segment (nA)
      -
      - 0.1499
      - 0.1499
      - 0.1500
-   * - ``idd_digital_ua``
-     -
-     - 9.47
-     - 8.22
-     - 10.89
    * - processor time (s)
      -
-     - 742
-     - 664
-     - 709
+     - 1164
+     - 1084
+     - 1197
 
-The conversion error, its case with leakage, the INL, the analog current and its prediction are met at
-the three corners, and the area row is met by the layout. The in-loop packet is 3.7 to 6.8 % below its
-prediction and misses the 5 % row at tt and ``ff_cold``; it stays open in ``signoff/pending``.
+The conversion error, its case with leakage, the INL, both current rows and the current's prediction are
+met at the three corners, and the area row is met by the layout. The in-loop packet is 3.8 to 6.9 % below
+its prediction and misses the 5 % row at tt and ``ff_cold``; it stays open in ``signoff/pending``.
+
+The total current leaves 1.05 to 1.68 uA of the 10 uA row. ``AVDD`` carries 6.66 to 7.26 uA of it, after the
+comparator's inverters and output latch moved to ``DVDD`` (comparator notes), and the references source
+0.62 to 0.72 uA. ``VINTREF`` gives back the input current at each recharge, as predicted. ``VPUMPHI`` gives
+about twice the input current, where the sizing predicts the packet units' share (0.16 to 0.19 uA): at tt
+the difference is about 57 fC per pump at the 1 V swing, so the extracted plate A carries about 57 fF
+besides the packet units, which the sizing leaves out. Where it sits was not traced. Before the move, the
+same bench with the comparator wholly on ``AVDD`` read 8.30 uA of ``AVDD`` at tt and 8.91 uA at ``ff_cold``
+(sign-off run on commit 25f4666), which with the 1 uA bias and the 0.68 uA that the references source at
+``ff_cold`` in the run above comes to 10.6 uA, over the row.
 
 The in-loop packet is smaller than the packet bench's at the same code (about 49.6 fC at code 15 and
 tt). When the packet arrives, ``IN`` rings: it rises by 61 to 78 mV, falls to 26 to 33 mV below
@@ -288,8 +328,6 @@ The leakage segment finds 0.1499 nA of the 0.15 nA at every corner, so the calib
 measures the offset of finding S1 and the conversion error with leakage stays within 0.04 % of the one
 without.
 
-The analog current is 0.4 to 0.75 uA above the prediction, most of it the comparator's (its own bench
-found it 39 to 51 % above its prediction), and it leaves 1.1 to 2.1 uA of the 10 uA row.
 
 Counters on one segment
 ^^^^^^^^^^^^^^^^^^^^^^^
@@ -369,12 +407,40 @@ lacks, and the extracted comparator draws more than even that allowance gives (c
 Processor time
 ^^^^^^^^^^^^^^
 
-The three corners took 35.3 processor-minutes in the sign-off run, against the plan's budget of 15 for
-the transfer bench. Most of it is the clocked cells: the clock toggles the comparator and the logic in
-every cycle whatever the current, and the 4.7 nA segment alone is about 40 % of the 111.6 us that a
-corner simulates. The budget is not met. A whole ``.ci/run`` on a clean clone of commit 63842f2, with an
-empty ``HOME`` and two cores, took 2684 s of wall time and 81.1 processor-minutes, against its limits of
-60 minutes and 100 processor-minutes; the transfer bench took 37.6 of them.
+The three corners took 57.4 processor-minutes in the CI run of commit 1fe4281 (1164, 1084 and 1197 s at
+tt, ``ss_hot`` and ``ff_cold``) on this machine, which is about 1.8 times slower per simulated microsecond
+than the one of the earlier sign-off runs (742, 664 and 709 s on commit 25f4666). Most of it is the clocked
+cells: the clock toggles the comparator and the logic in every cycle whatever the current, and the 4.7 nA
+segment alone is about 40 % of the 111.6 us that a corner simulates. A corner's run also comes close to
+signoff's 30 minutes for a command when the machine is shared: a CI run on four cores beside other runs
+had all three corners time out.
+
+Three cuts were tried on the channel of commit 1fe4281 outside CI (``signoff sim``), and none is taken:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - processor time
+     - what moved
+   * - two pumps in place of four in the segments below 100 nA (73.3 us in place of 111.6 us)
+     - about a third less simulated time
+     - A single interval reads a single packet, and packets scatter by about 0.3 fC (47.13 to 47.44 fC at
+       tt from one low segment to the next, 46.36 to 46.67 fC at ``ff_cold``). The conversion error at
+       ``ss_hot`` rose to 1.10 %, over its row.
+   * - time-step marks cut to 0.2, 0.75 and 2 ns after each rising ``CK`` edge and 2 and 5 ns after each
+       falling one
+     - 808 and 753 s at tt and ``ss_hot``
+     - At ``ff_cold`` the time step collapsed on the floating node between the select and drive switches
+       of trim bit 0 (``trim_mid0``), at 2 ns after a rising edge, with both KLU settings.
+   * - the marks after each falling edge cut to 2 and 5 ns
+     - 1097, 994 and 937 s
+     - The conversion error moved by up to 0.08 % of reading (0.43 to 0.35 % at tt), the INL by up to
+       0.011 %, the packets by up to 0.09 fC, and the counters of the 200 nA segment by one or two pumps.
+
+The last row shows how far the solver's step history alone moves the figures: 0.08 % of reading is close to
+the 0.1 % that one stamp period is of a 100 us frame. The collapse on ``trim_mid0`` says that the marks
+guard a node that floats in every recharge cycle, and a cut of the marks waits for that node to be held.
 
 Area
 ----

@@ -303,8 +303,39 @@ analog row goes to the channel's wiring and the margin; the bias branch is insid
 
 The comparator draws three to four times the plan's 1 uA, because the wiring triples the switched
 capacitance. Of its predicted charge per cycle, the buffers and the output latch, which only carry the
-decision to the logic, take nearly half (97 of 211 fC at tt, see the worked corner). Moving them to ``DVDD``, or shortening the ``COMP``
-and ``COMPB`` routes, is the first lever if the channel's own wiring leaves too little of the row.
+decision to the logic, take nearly half (97 of 211 fC at tt, see the worked corner).
+
+The analog current row counts what a rail delivers to ``IBIAS`` and the references as well (channel
+notes), and with the comparator on ``AVDD`` the total came to 10.15 uA at ``ff_cold``. The inverters and the
+output latch were therefore moved to ``DVDD``. The CI run of commit 1fe4281 measured on the extracted cell:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - decision (predicted)
+     - ``AVDD`` current (predicted)
+     - ``DVDD`` current (predicted)
+   * - tt
+     - 2.62 ns (2.30 ns, 13.8 %)
+     - 1.42 uA (1.14 uA, 24.3 %)
+     - 1.86 uA (0.97 uA)
+   * - ss_hot
+     - 3.67 ns (3.14 ns, 16.8 %)
+     - 1.17 uA (0.97 uA, 20.6 %)
+     - 1.57 uA (0.85 uA)
+   * - ff_cold
+     - 1.95 ns (1.76 ns, 10.6 %)
+     - 1.75 uA (1.33 uA, 31.1 %)
+     - 2.20 uA (1.10 uA)
+
+The ``AVDD`` current fell by 1.6 uA at tt and 1.9 uA at ``ff_cold``, and the two supplies together draw a
+little more than ``AVDD`` did alone (3.27 against 3.03 uA at tt), because the X and Y lines now reach the
+second ring. The ``DVDD`` part is about twice its prediction: the sizing's wiring allowance covers the
+nodes inside the inverters and the latch, not the routes of ``XB``, ``YB``, ``COMP`` and ``COMPB``. The
+same longer X and Y lines slow the decision by 0.2 to 0.3 ns and raised the spread of the offset over the
+30 samples from 0.63 to 1.01 of its predicted sigma, so the latch term of the prediction now holds. The
+offset stays within 36 % of its limit in every sample.
 
 Layout
 ------

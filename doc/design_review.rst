@@ -376,3 +376,40 @@ Findings from the start-up and overload benches
      - medium
      - None yet. Both causes are those of the in-loop packet, whose repair models the arrival of the packet.
      - The row ``overload_recovery_prediction``, open in ``signoff/pending``.
+
+Findings from a review of the met rows
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The analog current row was met on ``AVDD`` alone, while the transfer bench fed ``IBIAS`` (1 uA) from
+       an ideal current source and the references from ideal voltage sources. In the array a 3.3 V rail
+       delivers all of them, and with the extracted ``AVDD`` figure (8.91 uA at ``ff_cold``) the total was
+       about 10.6 uA, over the 10 uA row.
+     - high
+     - The bench reads every source and prints ``idd_total_ua``, the sum of ``AVDD``, ``IBIAS`` and the
+       references that source current. The sizing predicts the same sum and refuses a specification that
+       leaves less than 0.5 uA of the row. The comparator's inverters and output latch, nearly half of its
+       charge per cycle, run from ``DVDD`` in an n-well ring of their own. The total is now 8.58, 8.32 and
+       8.95 uA at tt, ``ss_hot`` and ``ff_cold`` (CI run of commit 1fe4281).
+     - The row ``analog_current_total``, the row ``supply_prediction`` on the total, the tests of the sum in
+       ``tests/test_transfer.py`` (a sinking reference left out in either order, a missing reference
+       refused), and the planted fault ``total_without_bias``, which leaves ``IBIAS`` out of the sum.
+   * - V2
+     - The transfer rows run only at each corner's 0.5 pF, although the specification gives 0.1 to 0.5 pF.
+       At 0.1 pF ``IN`` jumps about three times as far at each packet.
+     - medium
+     - None in CI yet. Outside CI the bench met the conversion error (0.11 to 0.30 %), its case with
+       leakage (0.11 to 0.35 %), the INL (0.006 to 0.029 %) and the total current (8.38 to 9.04 uA) at 0.1 pF
+       at the three corners, with two pumps in the low segments (``signoff sim``, channel of commit
+       1fe4281). The rows wait for a cut of the bench's processor time, because a second run per corner
+       does not fit the CI's hour on two cores (channel notes, Processor time).
+     - None yet. The rows at 0.1 pF are to come with the cut of the processor time.
