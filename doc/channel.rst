@@ -307,11 +307,11 @@ The total current leaves 1.05 to 1.68 uA of the 10 uA row. ``AVDD`` carries 6.66
 comparator's inverters and output latch moved to ``DVDD`` (comparator notes), and the references source
 0.62 to 0.72 uA. ``VINTREF`` gives back the input current at each recharge, as predicted. ``VPUMPHI`` gives
 about twice the input current, where the sizing predicts the packet units' share (0.16 to 0.19 uA): at tt
-the difference is about 57 fC per pump at the 1 V swing, so the extracted plate A carries about 57 fF
-besides the packet units, which the sizing leaves out. Where it sits was not traced. Before the move, the
-same bench with the comparator wholly on ``AVDD`` read 8.30 uA of ``AVDD`` at tt and 8.91 uA at ``ff_cold``
-(sign-off run on commit 25f4666), which with the 1 uA bias and the 0.68 uA that the references source at
-``ff_cold`` in the run above comes to 10.6 uA, over the row.
+the difference is about 57 fC per pump at the 1 V swing. The extracted pump of the same run holds 55.8 fF
+of parasitic capacitance on plate A (29.9 fF of it to ``VSS``, 14 fF to the trim plates and 4.5 fF to plate
+B), which the sizing leaves out. With the comparator wholly on ``AVDD``, the same bench read 8.30 uA of
+``AVDD`` at tt and 8.91 uA at ``ff_cold`` (sign-off run on commit 25f4666), which with the 1 uA bias and the
+0.68 uA that the references source at ``ff_cold`` in the run above comes to 10.6 uA, over the row.
 
 The in-loop packet is smaller than the packet bench's at the same code (about 49.6 fC at code 15 and
 tt). When the packet arrives, ``IN`` rings: it rises by 61 to 78 mV, falls to 26 to 33 mV below
