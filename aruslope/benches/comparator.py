@@ -69,7 +69,6 @@ def render_comparator(sizing, output, **options):
 
 # figures
 
-
 def _number(text, line):
     try:
         value = float(text)

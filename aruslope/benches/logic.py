@@ -77,7 +77,6 @@ def render_logic(sizing, output, **options):
 
 # figures
 
-
 def _time(text, line):
     match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([nup]?)", text)
     if not match:

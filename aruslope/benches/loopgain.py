@@ -66,7 +66,6 @@ def render_loopgain(sizing, output, **options):
 
 # figures
 
-
 def spice_number(text):
     """A SPICE value such as 0.5p or 1e-13 as a float."""
     match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)\s*", text or "")

@@ -75,7 +75,6 @@ def render_packet(sizing, output, **options):
 
 # figures
 
-
 def _code(text, bits, line):
     if not re.fullmatch(r"\d+", text) or int(text) >= 2**bits:
         raise PacketError(f"unparsed code in line {line!r}")

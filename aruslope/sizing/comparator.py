@@ -24,6 +24,7 @@ OVERDRIVE = 1e-3
 # charges per cycle of the buffers and the output latch, which run from DVDD
 DIGITAL_PARTS = ("buffer", "buffer_through", "output_latch")
 
+
 class ComparatorError(ValueError):
     pass
 
