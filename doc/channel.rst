@@ -92,8 +92,12 @@ it. The sizing's estimate before layout is in the section on the area below.
 Transfer bench
 --------------
 
-The transfer bench runs one transient of the extracted ``aru_channel`` per corner, with the trim code
-that the sizing predicts there (15 at tt, 5 at ``ss_hot`` and 26 at ``ff_cold``). Because the code
+The transfer bench runs one transient of the extracted ``aru_channel`` per corner and detector
+capacitance, with the trim code that the sizing predicts at the corner (15 at tt, 5 at ``ss_hot`` and 26 at
+``ff_cold``). The locked rows run at each corner's 0.5 pF, and the project's rows
+``conversion_error_small_detector``, ``conversion_error_leakage_small_detector``, ``inl_small_detector``
+and ``analog_current_total_small_detector`` run the same deck with 0.1 pF on ``IN``, the small end of the
+specification's range, where ``IN`` jumps furthest at each packet. Because the code
 differs per corner, the bench is a command (``aruslope.benches.transfer``) that renders the deck from the
 template for the corner that signoff names, runs ngspice, and prints the figures.
 
@@ -178,15 +182,17 @@ the simulated ``PUMP`` edges (``segment_continuous_na`` and ``segment_restart_na
 Simulation
 ^^^^^^^^^^
 
-The run uses Gear integration, saves only the vectors that the figures use, and places time-step
-marks from 1 ns before to 4 ns after every rising edge of ``CK`` and up to 8 ns after every falling edge.
-Without the marks, and earlier with charge meters built from current-controlled sources on the supplies,
-ngspice's time step collapsed now and then at a clock edge, in decisions a few millivolts from the trip
-point or at the start of a pump. The supply current is
-therefore integrated from the source's own current. A run whose step still collapses is run again with
-the next of three fixed solver settings (KLU with a truncation tolerance of 7, KLU with 30, Sparse with
-7), and ``transfer_runs`` prints how many runs it took. The processor time of all of them is printed as
-``transfer_cpu``.
+The run uses Gear integration, saves only the vectors that the figures use, and places time-step marks from 1
+ns before to 4 ns after every rising edge of ``CK``, where the comparator decides. Without these marks, and
+earlier with charge meters built from current-controlled sources on the supplies, ngspice's time step
+collapsed now and then at a clock edge, in decisions a few millivolts from the trip point or at the start of a
+pump. The supply current is therefore integrated from the source's own current. Up to commit 8b92f70 the deck
+also placed marks up to 8 ns after every falling edge, where the pumps start. They took about a fifth of the
+time points, and no collapse came at a falling edge without them (section Processor time below), so the
+transfer deck leaves them out. The start-up and overload benches keep them. A run whose step still collapses
+is run again with the next of three fixed solver settings (KLU with a truncation tolerance of 7, KLU with 30,
+Sparse with 7), and ``transfer_runs`` prints how many runs it took. The processor time of all of them is
+printed as ``transfer_cpu``.
 
 Results
 -------
@@ -328,15 +334,163 @@ The leakage segment finds 0.1499 nA of the 0.15 nA at every corner, so the calib
 measures the offset of finding S1 and the conversion error with leakage stays within 0.04 % of the one
 without.
 
+Both detector capacitances
+^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The table gives the bench with the time-step marks of this change at both ends of the detector capacitance.
+These are runs of the transfer command's deck outside CI on the extracted channel of the CI run of commit
+8b92f70 (runs K and K1 of the section Processor time), and the deck is the one that signoff renders after this
+change.
+
+.. list-table:: Transfer bench at 0.5 and 0.1 pF
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt, 0.5 pF
+     - ``ss_hot``, 0.5 pF
+     - ``ff_cold``, 0.5 pF
+     - tt, 0.1 pF
+     - ``ss_hot``, 0.1 pF
+     - ``ff_cold``, 0.1 pF
+   * - ``conv_err_pct`` (% of reading)
+     - 1
+     - 0.39
+     - 0.79
+     - 0.27
+     - 0.10
+     - 0.29
+     - 0.28
+   * - ``conv_err_leak_pct`` (% of reading)
+     - 1
+     - 0.46
+     - 0.75
+     - 0.21
+     - 0.11
+     - 0.27
+     - 0.30
+   * - ``inl_pct_fs`` (% of 200 nA)
+     - 0.5
+     - 0.039
+     - 0.075
+     - 0.031
+     - 0.021
+     - 0.046
+     - 0.025
+   * - ``idd_analog_ua`` (``AVDD``)
+     - 10
+     - 6.89
+     - 6.64
+     - 7.25
+     - 7.00
+     - 6.69
+     - 7.35
+   * - ``idd_bias_ua`` (``IBIAS``)
+     -
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+   * - ``idd_vintref_ua``
+     -
+     - 0.196
+     - 0.209
+     - 0.206
+     - 0.198
+     - 0.200
+     - 0.199
+   * - ``idd_vpumphi_ua``
+     -
+     - 0.414
+     - 0.455
+     - 0.431
+     - 0.412
+     - 0.437
+     - 0.410
+   * - ``idd_vtrimhi_ua``
+     -
+     - 0.081
+     - 0.035
+     - 0.095
+     - 0.080
+     - 0.033
+     - 0.089
+   * - ``idd_vpumplo_ua`` (sinks, not counted)
+     -
+     - -0.498
+     - -0.492
+     - -0.528
+     - -0.502
+     - -0.475
+     - -0.508
+   * - ``idd_total_ua``
+     - 10
+     - 8.58
+     - 8.34
+     - 8.98
+     - 8.69
+     - 8.36
+     - 9.05
+   * - ``idd_pred_dev_pct``
+     - 20
+     - 4.5
+     - 4.3
+     - 6.2
+     - 5.9
+     - 4.5
+     - 7.0
+   * - ``idd_digital_ua`` (``DVDD``)
+     -
+     - 11.11
+     - 10.08
+     - 13.44
+     - 11.19
+     - 9.80
+     - 12.56
+   * - effective packet at 4.7 nA (fC)
+     -
+     - 47.35
+     - 48.02
+     - 46.64
+     - 48.07
+     - 48.16
+     - 47.17
+   * - effective packet at 200 nA (fC)
+     -
+     - 47.52
+     - 48.36
+     - 46.69
+     - 48.05
+     - 48.08
+     - 47.29
+   * - processor time (s)
+     -
+     - 814
+     - 727
+     - 800
+     - 835
+     - 748
+     - 820
+
+Every row is met at both capacitances. The total current leaves at least 0.95 uA of the 10 uA row
+(``ff_cold`` at 0.1 pF), where the sizing refuses less than 0.5 uA. At 0.1 pF ``AVDD`` draws 0.05 to 0.12 uA
+more; these runs do not split that into its parts. At 4.7 nA the effective packet is 0.3 to 1.5 % larger at
+0.1 pF. From 4.7 to 200 nA it spreads by 0.06, 0.18 and 0.29 % at tt, ``ss_hot`` and ``ff_cold`` at 0.1 pF,
+against 0.35, 0.69 and 0.18 % at 0.5 pF, so at tt and ``ss_hot`` the conversion error and the INL are
+smaller at 0.1 pF. The runs at 0.1 pF compare the in-loop packet with its prediction too (3.5 to 5.7 %),
+but the locked row on it reads the 0.5 pF run alone.
+
 
 Counters on one segment
 ^^^^^^^^^^^^^^^^^^^^^^^
 
 The bench reads the second half of the 200 nA segment as a frame in both counter modes. At tt the
-settled part of the segment holds 55 clock edges, so the frames are 28 cycles long, and the pumps of the
-segment have the stamps 0, 2, 4, 6, 11, 13, 15, 17, 19, 21, 23, 25 | 30, 32, 34, 36, 38, 40, 42, 44,
-49, 51, 53. The second frame starts at 28, with *N* = 11, *TF* = 30, *TL* = 53 and *TLp* = 25. By hand,
-with the 50 fC target packet at 10 MHz (500 nA per packet per cycle):
+settled part of the segment holds 55 clock edges, so the frames are 28 cycles long. In the CI run of
+commit 1fe4281 the pumps of the segment have the stamps 0, 2, 4, 6, 11, 13, 15, 17, 19, 21, 23, 25 | 30,
+32, 34, 36, 38, 40, 42, 44, 49, 51, 53. The second frame starts at 28, with *N* = 11, *TF* = 30, *TL* = 53
+and *TLp* = 25. By hand, with the 50 fC target packet at 10 MHz (500 nA per packet per cycle):
 
 .. math::
 
@@ -347,6 +501,10 @@ with the 50 fC target packet at 10 MHz (500 nA per packet per cycle):
 and the bench prints 217.391 and 208 nA. The true reading is 200 nA times 50 / 47.46, 210.7 nA, and a
 frame of 28 cycles is quantized to about 4 % at each end, which the 100 us and 320 us frames of the
 figures reduce to their budget.
+
+In run K at tt (section Processor time), with the marks of this change, the second frame starts on a pump
+(stamps 28, 30, 32, 34, 36, 38, 40, 42, 47, 49, 51 and 53, after a last pump at 23), so *φ* = 1 and both
+modes read 11 times 500 nA over 25 cycles, 220 nA, as the bench prints.
 
 A second simulation of the packet
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -415,7 +573,133 @@ segment alone is about 40 % of the 111.6 us that a corner simulates. A corner's 
 signoff's 30 minutes for a command when the machine is shared: a CI run on four cores beside other runs
 had all three corners time out.
 
-Three cuts were tried on the channel of commit 1fe4281 outside CI (``signoff sim``), and none is taken:
+Each time point of the extracted channel, with its 195 transistors and 834 parasitic capacitors, costs about 7
+ms, and a corner took about 145,000 points. A quiet cycle of the 4.7 nA segment took 124 of them, about 50 in
+the 12 ns after the falling edge and 67 in the 8 ns around the rising edge, because ngspice restarts the step
+small after every mark.
+
+The rows at 0.1 pF run the bench a second time at each corner, so we first cut the deck's processor time by
+leaving out the marks after the falling edges. The runs below are all outside CI. A script renders the
+transfer command's deck for the extracted channel and the corner header of the CI run of commit 8b92f70,
+runs ngspice and reads the figures with the command's own code. Runs H keep the marks of that commit, runs K
+leave out the falling ones, and H1 and K1 are the same at 0.1 pF. The deck of runs K is the one that signoff
+renders after this change.
+
+.. list-table:: Processor time of the transfer bench before and after the cut
+   :header-rows: 1
+
+   * - corner
+     - detector
+     - before (s)
+     - after (s)
+     - change
+     - time points before
+     - time points after
+   * - tt
+     - 0.5 pF
+     - 1013
+     - 925
+     - -8.7 %
+     - 144,692
+     - 113,528
+   * - ``ss_hot``
+     - 0.5 pF
+     - 943
+     - 828
+     - -12.2 %
+     - 137,623
+     - 107,335
+   * - ``ff_cold``
+     - 0.5 pF
+     - 1008
+     - 929
+     - -7.9 %
+     - 145,832
+     - 113,578
+   * - tt
+     - 0.1 pF
+     - 950
+     - 835
+     - -12.1 %
+     - 145,142
+     - 113,833
+   * - ``ss_hot``
+     - 0.1 pF
+     - 860
+     - 748
+     - -13.0 %
+     - 138,263
+     - 108,064
+   * - ``ff_cold``
+     - 0.1 pF
+     - 977
+     - 820
+     - -16.0 %
+     - 146,828
+     - 114,385
+
+The runs at 0.5 pF ran as one batch of six on the eight cores (HB and KB, the decks of H and K run again, with
+the same figures), and those at 0.1 pF in one batch of nine. The time points fall by 22 %, and the processor
+time by 8 to 16 %, so the points left out cost less than the average. The same deck took 727 s in one batch
+and 828 s in another (K at ``ss_hot``), so only runs of one batch are compared here.
+
+.. list-table:: Largest change of each figure over the six runs
+   :header-rows: 1
+
+   * - figure
+     - cut of the marks (H to K)
+     - inert change of the deck
+     - quantization
+   * - ``conv_err_pct`` (% of reading)
+     - 0.107 (``ss_hot``, 0.1 pF)
+     - 0.074
+     - 0.1, one stamp period of a 100 us frame
+   * - ``conv_err_leak_pct`` (% of reading)
+     - 0.072 (``ff_cold``, 0.5 pF)
+     - 0.064
+     - 0.1
+   * - ``inl_pct_fs`` (% of 200 nA)
+     - 0.018 (``ss_hot``, 0.1 pF)
+     - 0.0068
+     - 0.1, as above at 200 nA
+   * - effective packets (fC)
+     - 0.086 (``ff_cold``, 0.5 pF, 50 nA)
+     - 0.029
+     - 0.047, 0.1 % of the packet
+   * - ``idd_total_ua``
+     - 0.037
+     - 0.0004
+     -
+   * - ``idd_digital_ua``
+     - 0.68 (``ff_cold``, 0.5 pF)
+     - 0.0014
+     -
+   * - ``offset_na`` and ``leakage_na``
+     - 0.0004
+     - 0.00001
+     - 0.01, the offset resolution of the calibration
+   * - pumps in a frame of the 200 nA segment
+     - 2
+     - 0
+     - 1
+
+The inert change adds six charge meters to the supplies (current-controlled sources into 1 nF, which take
+nothing from the channel) to the decks of runs H and K (runs M_H and M_K at ``ss_hot`` and ``ff_cold``),
+which moves the step history by at most 28 points in a hundred thousand. It moves the conversion error by as
+much as 0.074 %, so most of what the cut moves in the conversion error is the step history and not the
+marks. Three figures moved by more than their quantization. The conversion error at ``ss_hot`` with 0.1 pF
+moved by 0.107 % (0.179 to 0.286 %), the packet at 50 nA at ``ff_cold`` by 0.18 % (46.57 to 46.66 fC), and
+the second 28-cycle frame of the 200 nA segment at ``ff_cold`` holds 12 pumps after the cut against 10
+before, because its edges now fall next to other pumps. At ``ff_cold`` with 0.5 pF every packet came out
+0.02 to 0.09 fC larger, which the calibration takes out as gain.
+
+``DVDD`` moved most, and it is in no row. Over the span between the first and last settled pumps of the
+200 nA segment, 10.4 of its 12.9 uA at ``ff_cold`` come with the pumps (2.47 uA in the zero segment), and
+the span held 22 pumps in 53 cycles before the cut and 23 in 52 after it. The charge meters read the same
+12.91 and 13.63 uA, so the mean moves with the pumps that the span holds and not with the sampling of the
+current. ``AVDD`` draws nearly the same with and without pumps, so the total moved by 0.4 % at most.
+
+These cuts were tried and not taken:
 
 .. list-table::
    :header-rows: 1
@@ -423,24 +707,38 @@ Three cuts were tried on the channel of commit 1fe4281 outside CI (``signoff sim
    * - change
      - processor time
      - what moved
-   * - two pumps in place of four in the segments below 100 nA (73.3 us in place of 111.6 us)
+   * - two pumps in place of four in the segments below 100 nA (73.3 us in place of 111.6 us, channel of
+       commit 1fe4281, ``signoff sim``)
      - about a third less simulated time
      - A single interval reads a single packet, and packets scatter by about 0.3 fC (47.13 to 47.44 fC at
        tt from one low segment to the next, 46.36 to 46.67 fC at ``ff_cold``). The conversion error at
        ``ss_hot`` rose to 1.10 %, over its row.
-   * - time-step marks cut to 0.2, 0.75 and 2 ns after each rising ``CK`` edge and 2 and 5 ns after each
-       falling one
+   * - marks cut to 0.2, 0.75 and 2 ns after each rising ``CK`` edge and 2 and 5 ns after each falling one
+       (commit 1fe4281, ``signoff sim``)
      - 808 and 753 s at tt and ``ss_hot``
-     - At ``ff_cold`` the time step collapsed on the floating node between the select and drive switches
-       of trim bit 0 (``trim_mid0``), at 2 ns after a rising edge, with both KLU settings.
-   * - the marks after each falling edge cut to 2 and 5 ns
-     - 1097, 994 and 937 s
-     - The conversion error moved by up to 0.08 % of reading (0.43 to 0.35 % at tt), the INL by up to
-       0.011 %, the packets by up to 0.09 fC, and the counters of the 200 nA segment by one or two pumps.
+     - At ``ff_cold`` the time step collapsed on ``trim_mid0``, the node between the select and drive
+       switches of trim bit 0, at 2 ns after a rising edge, with both KLU settings.
+   * - no marks, with an added switch that holds ``trim_mid`` of a clear bit at ``VTRIMHI``
+     - 647 s at tt (65,190 points)
+     - At ``ff_cold`` and ``ss_hot`` the step collapsed on ``trim_mid0`` at a rising edge (2.35 and
+       22.65 us), at ``ss_hot`` with bit 0 set.
+   * - marks 1 and 0.5 ns before each rising edge alone
+     - 701 and 676 s at tt and ``ss_hot``
+     - At ``ff_cold`` the step collapsed on ``trim_mid0``, 1.2 ns after a rising edge at 43.15 us with KLU
+       and a truncation tolerance of 7 and at 70.65 us with Sparse, and in the power-up ramp (23 ns) with
+       KLU and 30.
+   * - the marks 3 and 4 ns after each rising edge left out as well
+     - 8 % fewer points than runs K
+     - Every run passed at the three corners and both capacitances. It is not taken for 8 % of the points
+       with only six runs behind it.
 
-The last row shows how far the solver's step history alone moves the figures: 0.08 % of reading is close to
-the 0.1 % that one stamp period is of a 100 us frame. The collapse on ``trim_mid0`` says that the marks
-guard a node that floats in every recharge cycle, and a cut of the marks waits for that node to be held.
+The added switch passed DRC and LVS on the pump, but the step collapsed on ``trim_mid0`` with the bit set as
+well, so the collapses do not come from the node floating, and the pump stays as it was. With the marks
+thinned or left out, every collapse after the power-up came 0 to 1.2 ns after a rising edge, in the
+comparator's decision, and none at a falling edge.
+
+With the cut, the six runs of the bench take 670,700 time points against 428,100 for the three runs before,
+1.57 times, and about 1.75 times the processor time.
 
 Area
 ----

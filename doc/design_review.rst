@@ -330,8 +330,8 @@ switch scheme of ``aru_pump`` was changed.
        current-controlled sources on the supplies made them far more frequent.
      - medium
      - The supply current is integrated from the source's own current, the deck places time-step marks
-       through every decision and every pump start, and a run whose step still collapses is run again with
-       the next of three fixed solver settings.
+       through every decision (and the start-up and overload decks through every pump start too), and a run
+       whose step still collapses is run again with the next of three fixed solver settings.
      - The sign-off run on commit 25f4666 passed at all three corners on the first setting (channel notes,
        Simulation).
    * - P17
@@ -407,9 +407,11 @@ Findings from a review of the met rows
      - The transfer rows run only at each corner's 0.5 pF, although the specification gives 0.1 to 0.5 pF.
        At 0.1 pF ``IN`` jumps about three times as far at each packet.
      - medium
-     - None in CI yet. Outside CI the bench met the conversion error (0.11 to 0.30 %), its case with
-       leakage (0.11 to 0.35 %), the INL (0.006 to 0.029 %) and the total current (8.38 to 9.04 uA) at 0.1 pF
-       at the three corners, with two pumps in the low segments (``signoff sim``, channel of commit
-       1fe4281). The rows wait for a cut of the bench's processor time, because a second run per corner
-       does not fit the CI's hour on two cores (channel notes, Processor time).
-     - None yet. The rows at 0.1 pF are to come with the cut of the processor time.
+     - The bench runs a second time at each corner with 0.1 pF on ``IN``. To make room for it, the deck
+       leaves out the time-step marks after the falling edges, which cuts its time points by 22 % and its
+       processor time by 8 to 16 %. At 0.1 pF the conversion error is 0.10 to 0.29 %, its case with leakage
+       0.11 to 0.30 %, the INL 0.021 to 0.046 % and the total current 8.36 to 9.05 uA (runs K1 outside CI
+       on the extracted channel of the CI run of commit 8b92f70, channel notes, Both detector capacitances).
+     - The rows ``conversion_error_small_detector``, ``conversion_error_leakage_small_detector``,
+       ``inl_small_detector`` and ``analog_current_total_small_detector``, and the test of the marks in
+       ``tests/test_transfer.py``.

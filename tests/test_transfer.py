@@ -350,6 +350,12 @@ def test_marks_sit_around_both_edges_and_rise():
     assert 49.0 in times and 54.0 in times and 101.0 in times and 108.0 in times and times[-1] < 200
 
 
+def test_transfer_marks_sit_around_rising_edges_alone():
+    times = [float(text[:-1]) for text in transfer.marks(2e-7, 1e-7, transfer.TRANSFER_FALLING_MARKS)]
+    rising = [49, 49.5, 50.1, 50.2, 50.35, 50.75, 51, 51.5, 52, 53, 54]
+    assert times == pytest.approx(rising + [time + 100 for time in rising])
+
+
 # the command
 
 def test_command_fails_once_every_solver_collapsed(monkeypatch, tmp_path, capsys):

@@ -67,6 +67,7 @@ def context(sizing, corner, includes=(), vdd=3.3, cdet="0.5p", kind="layout", cy
                                               f"{nanoseconds(end)} {burst:.6g}", f"{nanoseconds(end + edge)} {after:.6g}"],
                     "comment": ["The burst leaves IN from the release on, and the current after it from its end."]}],
         "marks": transfer.marks(times["stop"], period),
+        "marks_comment": transfer.MARKS_COMMENT,
         "stop": nanoseconds(times["stop"]),
         "vectors": list(VECTORS),
         "output": "overload.txt",

@@ -72,6 +72,7 @@ def context(sizing, corner, includes=(), vdd=3.3, cdet="0.5p", kind="layout"):
                     "comment": ["The signal leaves IN from the power-up on. Its value puts the crossing of VINTTH half a "
                                 "period", "after a rising CK edge."]}],
         "marks": transfer.marks(times["stop"], period),
+        "marks_comment": transfer.MARKS_COMMENT,
         "stop": nanoseconds(times["stop"]),
         "vectors": list(VECTORS),
         "output": "startup.txt",

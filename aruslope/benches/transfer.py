@@ -30,9 +30,14 @@ OFFSET_RESOLUTION = 10e-12
 # collapse seen so far came at a clock edge, and a different step history passes it.
 SOLVERS = ({"trtol": 7, "solver": "klu"}, {"trtol": 30, "solver": "klu"}, {"trtol": 7, "solver": "sparse"})
 # time-step marks around every CK rising edge, where the comparator decides, and after every falling edge,
-# where a pump starts, in ns from the start of the edge
+# where a pump starts, in ns from the start of the edge. The transfer deck leaves out the falling marks. They cost
+# about a fifth of its time points, and every collapse of the time step that we saw without marks came at a
+# rising edge.
 MARKS = (-1, -0.5, 0.1, 0.2, 0.35, 0.75, 1.0, 1.5, 2, 3, 4)
 FALLING_MARKS = (1, 2, 3, 4, 5, 6, 8)
+TRANSFER_FALLING_MARKS = ()
+MARKS_COMMENT = ["Time-step marks through each comparator decision and each pump start. With the longer steps that "
+                 "the rest", "of the cycle allows, Newton failed now and then at these edges."]
 TRIM_LOW, TRIM_HIGH = "0", "{vdd}"
 # the deck's source of each reference pin
 REFERENCE_SOURCES = {"VINTREF": "VREF", "VINTTH": "VTHR", "VPUMPHI": "VHI", "VPUMPLO": "VLO", "VTRIMHI": "VTH"}
@@ -153,7 +158,9 @@ def context(sizing, corner, includes=(), vdd=3.3, cdet="0.5p"):
                          "own", "segment only."]},
             {"name": "ILEAK", "points": steps(found, "leakage"), "comment": []},
         ],
-        "marks": marks(found[-1]["stop"], period),
+        "marks": marks(found[-1]["stop"], period, TRANSFER_FALLING_MARKS),
+        "marks_comment": ["Time-step marks around each comparator decision, where Newton failed now and then with the "
+                          "longer steps", "that the rest of the cycle allows. The pump starts run without marks."],
         "stop": nanoseconds(found[-1]["stop"]),
         "vectors": list(VECTORS),
         "output": "transfer.txt",
@@ -161,12 +168,12 @@ def context(sizing, corner, includes=(), vdd=3.3, cdet="0.5p"):
     }
 
 
-def marks(stop, period):
-    """Breakpoints around every CK edge up to stop."""
+def marks(stop, period, falling_marks=FALLING_MARKS):
+    """Breakpoints around every CK rising edge and after every falling edge up to stop."""
     times = []
     for cycle in range(math.ceil(stop / period)):
         falling, rising = cycle * period, (cycle + 0.5) * period
-        found = [falling + offset * 1e-9 for offset in FALLING_MARKS] + [rising + offset * 1e-9 for offset in MARKS]
+        found = [falling + offset * 1e-9 for offset in falling_marks] + [rising + offset * 1e-9 for offset in MARKS]
         times += [nanoseconds(time) for time in found if 0 < time < stop]
     return times
 
