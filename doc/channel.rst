@@ -337,10 +337,9 @@ without.
 Both detector capacitances
 ^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-The table gives the bench with the time-step marks of this change at both ends of the detector capacitance.
-These are runs of the transfer command's deck outside CI on the extracted channel of the CI run of commit
-8b92f70 (runs K and K1 of the section Processor time), and the deck is the one that signoff renders after this
-change.
+The table gives the bench at both ends of the detector capacitance from the CI run of commit a46c34a
+(``.ci/run`` on a clean clone, eight cores), on the extracted channel, with the time-step marks of that
+commit. Runs K and K1 of the section Processor time, outside CI, gave the same figures to the digits shown.
 
 .. list-table:: Transfer bench at 0.5 and 0.1 pF
    :header-rows: 1
@@ -467,12 +466,12 @@ change.
      - 47.29
    * - processor time (s)
      -
-     - 814
-     - 727
-     - 800
-     - 835
-     - 748
-     - 820
+     - 952
+     - 831
+     - 965
+     - 895
+     - 818
+     - 902
 
 Every row is met at both capacitances. The total current leaves at least 0.95 uA of the 10 uA row
 (``ff_cold`` at 0.1 pF), where the sizing refuses less than 0.5 uA. At 0.1 pF ``AVDD`` draws 0.05 to 0.12 uA
@@ -738,7 +737,9 @@ thinned or left out, every collapse after the power-up came 0 to 1.2 ns after a 
 comparator's decision, and none at a falling edge.
 
 With the cut, the six runs of the bench take 670,700 time points against 428,100 for the three runs before,
-1.57 times, and about 1.75 times the processor time.
+1.57 times, and about 1.75 times the processor time. In the CI run of commit a46c34a they took 5363 s (952 to
+965 s at 0.5 pF and 818 to 902 s at 0.1 pF), against 2986 s for the three runs in the CI run of commit
+8b92f70, and the whole run took 172.5 processor-minutes against 132.5.
 
 Area
 ----

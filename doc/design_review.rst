@@ -410,8 +410,8 @@ Findings from a review of the met rows
      - The bench runs a second time at each corner with 0.1 pF on ``IN``. To make room for it, the deck
        leaves out the time-step marks after the falling edges, which cuts its time points by 22 % and its
        processor time by 8 to 16 %. At 0.1 pF the conversion error is 0.10 to 0.29 %, its case with leakage
-       0.11 to 0.30 %, the INL 0.021 to 0.046 % and the total current 8.36 to 9.05 uA (runs K1 outside CI
-       on the extracted channel of the CI run of commit 8b92f70, channel notes, Both detector capacitances).
+       0.11 to 0.30 %, the INL 0.021 to 0.046 % and the total current 8.36 to 9.05 uA on the extracted
+       channel (CI run of commit a46c34a, channel notes, Both detector capacitances).
      - The rows ``conversion_error_small_detector``, ``conversion_error_leakage_small_detector``,
        ``inl_small_detector`` and ``analog_current_total_small_detector``, and the test of the marks in
        ``tests/test_transfer.py``.
