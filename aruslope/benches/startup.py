@@ -71,8 +71,7 @@ def context(sizing, corner, includes=(), vdd=3.3, cdet="0.5p", kind="layout"):
         "inputs": [{"name": "IIN", "points": [f"{values['ramp']} {predicted['current']:.6g}"],
                     "comment": ["The signal leaves IN from the power-up on. Its value puts the crossing of VINTTH half a "
                                 "period", "after a rising CK edge."]}],
-        "marks": transfer.marks(times["stop"], period),
-        "marks_comment": transfer.MARKS_COMMENT,
+        **transfer.mark_values(times["stop"], period),
         "stop": nanoseconds(times["stop"]),
         "vectors": list(VECTORS),
         "output": "startup.txt",

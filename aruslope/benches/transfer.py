@@ -38,6 +38,8 @@ FALLING_MARKS = (1, 2, 3, 4, 5, 6, 8)
 TRANSFER_FALLING_MARKS = ()
 MARKS_COMMENT = ["Time-step marks through each comparator decision and each pump start. With the longer steps that "
                  "the rest", "of the cycle allows, Newton failed now and then at these edges."]
+RISING_MARKS_COMMENT = ["Time-step marks around each comparator decision, where Newton failed now and then with the "
+                        "longer steps", "that the rest of the cycle allows. The pump starts run without marks."]
 TRIM_LOW, TRIM_HIGH = "0", "{vdd}"
 # the deck's source of each reference pin
 REFERENCE_SOURCES = {"VINTREF": "VREF", "VINTTH": "VTHR", "VPUMPHI": "VHI", "VPUMPLO": "VLO", "VTRIMHI": "VTH"}
@@ -158,9 +160,7 @@ def context(sizing, corner, includes=(), vdd=3.3, cdet="0.5p"):
                          "own", "segment only."]},
             {"name": "ILEAK", "points": steps(found, "leakage"), "comment": []},
         ],
-        "marks": marks(found[-1]["stop"], period, TRANSFER_FALLING_MARKS),
-        "marks_comment": ["Time-step marks around each comparator decision, where Newton failed now and then with the "
-                          "longer steps", "that the rest of the cycle allows. The pump starts run without marks."],
+        **mark_values(found[-1]["stop"], period, TRANSFER_FALLING_MARKS),
         "stop": nanoseconds(found[-1]["stop"]),
         "vectors": list(VECTORS),
         "output": "transfer.txt",
@@ -176,6 +176,12 @@ def marks(stop, period, falling_marks=FALLING_MARKS):
         found = [falling + offset * 1e-9 for offset in falling_marks] + [rising + offset * 1e-9 for offset in MARKS]
         times += [nanoseconds(time) for time in found if 0 < time < stop]
     return times
+
+
+def mark_values(stop, period, falling_marks=FALLING_MARKS):
+    """The deck's marks and the comment above them, which says whether the pump starts have marks."""
+    return {"marks": marks(stop, period, falling_marks),
+            "marks_comment": MARKS_COMMENT if falling_marks else RISING_MARKS_COMMENT}
 
 
 # figures
