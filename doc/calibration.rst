@@ -178,6 +178,10 @@ ideal train holds 9 or 10 pumps spanning at least 851 cycles, and a 20 us frame 
 count, the count needed and the reference current. A frame with fewer than two pumps, or one that
 reads no more than ``R0``, is refused as well.
 
+The gain and offset hold at the supply and temperature where they were measured, so the calibration
+is run again after either changes. The short form on the transfer bench measures both in the same run
+as the readings it converts, so its rows hold for a calibration at each corner.
+
 Conversion
 ----------
 

@@ -58,6 +58,11 @@ comparator and logic), and the counters and the calibration in the calibration n
 ``AVDD`` and ``DVDD`` are separate nets in the layout, although the detector group feeds both from the same
 rail, so that the digital current can be read on its own.
 
+Each reference must be decoupled at the channel, because the pump draws its charge from it within a
+nanosecond. Through a series resistance with no capacitor at the pin (1 kOhm, for example) the packet is
+smaller, and at ``ff_cold`` the trimmed packet fails its row. The benches drive every reference from an
+ideal voltage source, so their figures assume a pin that holds its level through the pump edges.
+
 Floorplan
 ---------
 
@@ -324,9 +329,11 @@ tt). When the packet arrives, ``IN`` rings: it rises by 61 to 78 mV, falls to 26
 ``VINTREF``, and when the pump opens at the end of the cycle it still stands 7.6 to 10.8 mV above
 ``VINTREF``, against about 1.3 mV before the pump. Plate B therefore keeps 0.8 to 1.1 fC, which the
 prediction leaves out: the sizing models the settling of the pump state with one pole at the loop's
-crossover and finds microvolts. The rest of the difference, 1.1 to 2.3 fC, is not found yet. Because it is the same at every current
-(47.31 to 47.46 fC at tt from 4.7 to 200 nA), the calibration takes it out as a gain error, which is why
-the conversion error is met. The effective packet grows by 0.3 % from 4.7 to 200 nA at tt and by 0.65 % at
+crossover and finds microvolts. The rest of the difference, 1.1 to 2.3 fC, has not been taken apart by a
+run. Part of it can be the early rise of ``RECH_ENB`` in ``aru_logic``, which makes the packet smaller at
+every code (pump notes, Sizing). Because the difference is the same at every current (47.31 to 47.46 fC
+at tt from 4.7 to 200 nA), the calibration takes it out as a gain error, which is why the conversion
+error is met. The effective packet grows by 0.3 % from 4.7 to 200 nA at tt and by 0.65 % at
 ``ss_hot``. This is the ramp error at ``IN``, which the sizing predicts as 0.20 and 0.25 % at 200 nA, so at
 ``ss_hot`` it is 2.6 times the prediction. This bow is what the INL measures.
 

@@ -184,8 +184,8 @@ switch scheme of ``aru_pump`` was changed.
      - With plate A switched by the pump phase, the plate-A and pump switches open on the same edge, and
        about 0.8 fC reached ``IN`` at the end of each pump.
      - medium
-     - The A plates move only at the recharge edges, while plate B is off both of its switches, so the
-       pump phase drives the plate-B pump switch alone and the complement of the pump phase is not needed.
+     - The A plates move only at the recharge edges, while plate B is off ``IN``, so the pump phase drives
+       the plate-B pump switch alone and the complement of the pump phase is not needed.
      - The ``packet_prediction`` row on the extracted layout.
    * - P3
      - ``meas integ`` on the current of the ideal virtual ground misses part of the switch-edge spikes, and a
@@ -415,3 +415,9 @@ Findings from a review of the met rows
      - The rows ``conversion_error_small_detector``, ``conversion_error_leakage_small_detector``,
        ``inl_small_detector`` and ``analog_current_total_small_detector``, and the test of the marks in
        ``tests/test_transfer.py``.
+   * - V3
+     - Under ``aru_logic`` the packet bench's trim margins do not hold, and with undecoupled references
+       (1 kOhm) the trimmed packet misses its row at ``ff_cold``.
+     - medium
+     - The notes require decoupling and qualify the margins.
+     - No bench yet.

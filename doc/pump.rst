@@ -39,7 +39,9 @@ Pins
      - supply of the trim inverters and the n-wells, and ground
 
 The pump and recharge phases must not overlap, by at least 2 ns. The complement of the pump phase is
-not used, because no A-plate switch moves on the pump phase (finding P2 of the design review).
+not used, because no A-plate switch moves on the pump phase (finding P2 of the design review). Each
+reference must be decoupled at the channel, because the pump draws its charge from it within a nanosecond
+(channel notes, Pins).
 
 Sizing
 ------
@@ -68,10 +70,18 @@ is lowered in 10 mV steps until one does (at 120 nA full scale this gives 12 uni
 
 For the default specification this is 18 units with a 1.0 V swing, and a 0.163 V trim swing
 (``VTRIMHI`` = 1.263 V), which gives an LSB of 0.80 % and 5.1 LSB of margin at each end. The
-predicted code is 15 at tt, 5 at ``ss_hot`` and 26 at ``ff_cold``. Every prediction is written to
-``build/sizing.json`` per corner and per code, and the prediction without the sheet coupling is kept
-under ``schematic``. The post-processing of the packet bench takes the prediction that matches the
-netlist it ran, which is the layout one when the netlist holds parasitic capacitors.
+predicted code is 15 at tt, 5 at ``ss_hot`` and 26 at ``ff_cold``.
+
+These codes and margins are the packet bench's, whose ideal drive switches ``RECH_EN`` and ``RECH_ENB``
+together. ``aru_logic`` raises ``RECH_ENB`` one inverter before ``RECH_EN`` falls, so the A plates start to
+move while plate B is still on ``VINTREF``. Driven by it, the packet is smaller at every code. With
+each reference through 1 kOhm and 10 pF, ``ff_cold`` then needs the top code, at which the trimmed
+packet still meets its row.
+
+Every prediction is written to ``build/sizing.json`` per corner and per code, and the prediction
+without the sheet coupling is kept under ``schematic``. The post-processing of the packet bench takes
+the prediction that matches the netlist it ran, which is the layout one when the netlist holds
+parasitic capacitors.
 
 Because the sizing is centred on the laid-out array, a schematic run sits about 10 % low. At
 ``ff_cold`` the schematic cannot reach the target even at code 31 (46.2 fC), which is expected and is
@@ -293,7 +303,8 @@ Results
 
 The figures below come from ``signoff run signoff/channel.toml -j 3`` on commit ab01013, on the
 extracted netlist of the layout, 2026-12-20. The three corners run without mismatch, and the Monte
-Carlo samples at tt.
+Carlo samples at tt. Like the codes under Sizing, they hold for the bench's drive and not for
+``aru_logic``.
 
 .. list-table::
    :header-rows: 1
